@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------------------
+* fixture.spice      filter, supply, trim pins and mixer loads
+* ------------------------------------------------------------------------------
+
+.include ../trim/codes.spice
+.include ../cells/qlc_inductor.spice
+.include ../cells/qlc_core.spice
+.include ../cells/qlc_filter.spice
+
+* ---------------------------------------------------------------- supply
+* The power bench ramps the supply from zero with alterparam.
+.param supply_start = {vdd}
+.param supply_ramp  = 1n
+vdd      vdd   0     pwl(0 {supply_start}  {supply_ramp} {vdd})
+iref     vdd   iref  25u
+
+* ---------------------------------------------------------------- source
+* 100 ohm differential source, the bench drives src_p and src_n
+r_src_p  src_p  inp  50
+r_src_n  src_n  inn  50
+
+* ---------------------------------------------------------------- trim pins
+* Static codes through 1 kohm pin drivers. qcode_run is altered by searches.
+.param fcode_run = fcode_rec
+.param qcode_run = qcode_rec
+.func bit(code, index) {floor(code / 2**index) - 2 * floor(code / 2**(index + 1))}
+v_f0  pin_f0  0  {vdd * bit(fcode_run, 0)}
+v_f1  pin_f1  0  {vdd * bit(fcode_run, 1)}
+v_f2  pin_f2  0  {vdd * bit(fcode_run, 2)}
+v_f3  pin_f3  0  {vdd * bit(fcode_run, 3)}
+v_f4  pin_f4  0  {vdd * bit(fcode_run, 4)}
+v_q0  pin_q0  0  {vdd * bit(qcode_run, 0)}
+v_q1  pin_q1  0  {vdd * bit(qcode_run, 1)}
+v_q2  pin_q2  0  {vdd * bit(qcode_run, 2)}
+v_q3  pin_q3  0  {vdd * bit(qcode_run, 3)}
+r_f0  pin_f0  fcode0  1k
+r_f1  pin_f1  fcode1  1k
+r_f2  pin_f2  fcode2  1k
+r_f3  pin_f3  fcode3  1k
+r_f4  pin_f4  fcode4  1k
+r_q0  pin_q0  qcode0  1k
+r_q1  pin_q1  qcode1  1k
+r_q2  pin_q2  qcode2  1k
+r_q3  pin_q3  qcode3  1k
+
+* ---------------------------------------------------------------- filter
+xdut  vdd  0  inp  inn  outp  outn  iref  fcode0  fcode1  fcode2  fcode3  fcode4
++     qcode0  qcode1  qcode2  qcode3  qlc_filter
+
+* ---------------------------------------------------------------- mixer load
+c_load_p  outp  0  200f
+c_load_n  outn  0  200f

@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* iip3.sp      two-tone intermodulation at 2.432 and 2.452 GHz
+* ------------------------------------------------------------------------------
+
+.include fixture.spice
+
+* ---------------------------------------------------------------- tones
+* 15.9 mV EMF per tone is -35 dBm available from 100 ohm.
+.param tone = 15.9m
+v_one_p  src_p  mid_p  sin(0  {tone / 2}  2.432g)
+v_two_p  mid_p  0      sin(0  {tone / 2}  2.452g)
+v_one_n  src_n  mid_n  sin(0  {-tone / 2} 2.432g)
+v_two_n  mid_n  0      sin(0  {-tone / 2} 2.452g)
+
+.options method=trap
+
+.control
+option num_threads=1
+tran 4p 100n 0 4p
+linearize
+let output = v(outp) - v(outn)
+let source = v(inp) - v(inn)
+wrdata iip3.dat output source
+.endc
+
+.end

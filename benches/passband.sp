@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* passband.sp      in-band tone against a 2.142 GHz tone
+* ------------------------------------------------------------------------------
+
+.include fixture.spice
+
+* ---------------------------------------------------------------- tones
+v_centre_p  src_p  mid_p  sin(0  5m   2.442g)
+v_stop_p    mid_p  0      sin(0  5m   2.142g)
+v_centre_n  src_n  mid_n  sin(0  -5m  2.442g)
+v_stop_n    mid_n  0      sin(0  -5m  2.142g)
+
+.options method=trap
+
+.control
+option num_threads=1
+tran 4p 50n 0 4p
+linearize
+let output = v(outp) - v(outn)
+let source = v(inp) - v(inn)
+wrdata passband.dat output source
+.endc
+
+.end

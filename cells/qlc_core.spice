@@ -1,0 +1,18 @@
+* ------------------------------------------------------------------------------
+* qlc_core.spice      filter core: input pair, tank trims, fixed C
+* ------------------------------------------------------------------------------
+
+.subckt qlc_core inp inn tankp tankn fcode0 fcode1 fcode2 fcode3 fcode4
++ qcode0 qcode1 qcode2 qcode3 vcm nbias ncas vdd vss
+
+xgm    inp  inn  tankp  tankn  vcm  nbias  ncas  vss  qlc_gm
+xnegm  tankp  tankn  tail  vss  qlc_negm
+xdac   tail  qcode0  qcode1  qcode2  qcode3  nbias  ncas  vss  qlc_tail_dac
+xbank  tankp  tankn  fcode0  fcode1  fcode2  fcode3  fcode4  vdd  vss  qlc_cap_bank
+
+* ---------------------------------------------------------------- fixed C
+* C_PC is split into two plates of opposite orientation to keep the tank symmetric.
+xc_pc_p  tankp  tankn  sky130_fd_pr__cap_mim_m3_1  w=11.85  l=11.85
+xc_pc_n  tankn  tankp  sky130_fd_pr__cap_mim_m3_1  w=11.85  l=11.85
+
+.ends qlc_core

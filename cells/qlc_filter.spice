@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* qlc_filter.spice      Q-enhanced LC bandpass filter, top level
+* ------------------------------------------------------------------------------
+
+.subckt qlc_filter vdd vss inp inn outp outn iref fcode0 fcode1 fcode2 fcode3 fcode4
++ qcode0 qcode1 qcode2 qcode3
+
+xcore  inp  inn  tankp  tankn  fcode0  fcode1  fcode2  fcode3  fcode4
++      qcode0  qcode1  qcode2  qcode3  vcm  nbias  ncas  vdd  vss  qlc_core
+xind   tankp  tankn  vdd  vss  qlc_inductor
+xbias  iref  nbias  ncas  vcm  vdd  vss  qlc_bias
+xbufp  tankp  outp  nbias  ncas  vdd  vss  qlc_buffer
+xbufn  tankn  outn  nbias  ncas  vdd  vss  qlc_buffer
+
+.ends qlc_filter
