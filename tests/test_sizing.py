@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# test_sizing.py      parallel-form equations of the sizing script
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from qlc import sizing
+
+
+def test_inductor_parallel_resistance():
+    assert sizing.inductor_parallel(27).rp == pytest.approx(1155, rel=0.01)
+
+
+@pytest.mark.parametrize("temp, q0", [(27, 15.0), (-40, 18.5), (85, 12.9)])
+def test_inductor_q0_over_temperature(temp, q0):
+    assert sizing.inductor_parallel(temp).q0 == pytest.approx(q0, rel=0.01)
+
+
+def test_tank_capacitance():
+    lp = sizing.inductor_parallel().lp
+    assert lp == pytest.approx(5.02e-9, rel=0.002)
+    assert sizing.tank_capacitance(lp) == pytest.approx(0.846e-12, rel=0.002)
+
+
+def test_q_enhanced_with_extra_shunt_loss():
+    # A 5 nH, 1 kohm tank with a further 4 kohm shunt loss and 0.5 mS of negative conductance.
+    lp, f0 = 5e-9, 2.442e9
+    gp = 1 / 1000 + 1 / 4000
+    q0 = 1 / (2 * math.pi * f0 * lp * gp)
+    gm0 = 0.5e-3
+    expected = q0 * gp / (gp - gm0)
+    assert sizing.q_enhanced(lp, gp, gm0, f0) == pytest.approx(expected, rel=1e-9)
+    assert sizing.q_enhanced(lp, gp, gm0, f0) == pytest.approx(17.38, rel=0.005)
+
+    # The inductor's loss alone would read Q twice as high, the fault of review finding R3.
+    assert sizing.q_enhanced(lp, 1 / 1000, gm0, f0) > 1.4 * expected
+
+
+def test_gm0_inverts_q_enhanced():
+    lp, gp = 5.02e-9, 1.08e-3
+    gm0 = sizing.gm0_for(30.0, lp, gp)
+    assert gm0 == pytest.approx(0.65e-3, rel=0.03)
+    assert sizing.q_enhanced(lp, gp, gm0) == pytest.approx(30.0, rel=1e-9)
+
+
+def test_pair_gm0_is_half_of_one_device():
+    assert sizing.pair_gm0(1.4e-3, 0.1e-3) == pytest.approx(0.65e-3)
+
+
+def test_fixed_capacitor_and_plate():
+    lp = sizing.inductor_parallel().lp
+    assert sizing.c_pc(lp, 0.3e-12) == pytest.approx(0.546e-12, rel=0.01)
+    side = sizing.mim_side_um(288e-15)
+    assert 2.0e-15 * (side + 0.15) ** 2 == pytest.approx(288e-15, rel=1e-9)
+
+
+def test_degeneration():
+    rs = sizing.degeneration(8.05e-3, 3.5e-3)
+    assert 8.05e-3 / (1 + 8.05e-3 * rs) == pytest.approx(3.5e-3, rel=1e-9)
+    assert 8.05e-3 * rs == pytest.approx(1.3, rel=0.01)
