@@ -14,7 +14,7 @@ xr_gn    vcm    gate_n  vss  sky130_fd_pr__res_high_po  w=1  l=60
 * L = 0.25 um cuts the drain conductance on the tank to a third of minimum length.
 xm_p     tankn  gate_p  src_p  vss  sky130_fd_pr__nfet_01v8  w=100  l=0.25  nf=20  ad=14.5  as=15.9  pd=106  ps=116   ; gm 9.6 mS at 0.6 mA
 xm_n     tankp  gate_n  src_n  vss  sky130_fd_pr__nfet_01v8  w=100  l=0.25  nf=20  ad=14.5  as=15.9  pd=106  ps=116
-xr_deg   src_p  src_n   vss  sky130_fd_pr__res_high_po  w=5  l=3.2                        ; 2 Rs = 290 ohm, gm Rs 1.4
+xr_deg   src_p  src_n   vss  sky130_fd_pr__res_high_po  w=5  l=3.0                        ; 2 Rs = 280 ohm, gm Rs at its floor of 1.3
 
 * ---------------------------------------------------------------- sinks
 xm_cp    src_p  ncas    cas_p  vss  sky130_fd_pr__nfet_01v8  w=96   l=0.5  nf=24  ad=13.9  as=15.1  pd=103  ps=112   ; 24 cascode units, 0.6 mA

@@ -40,9 +40,16 @@ MIM_EDGE_UM = 0.15          # added to each side, nominal
 I_GM_SIDE   = 0.6e-3
 GM_EFF      = 3.5e-3
 GM_RS_MIN   = 1.3
-I_TAIL_TYP  = 0.224e-3      # base plus three units, the typical code
+F0_GM_RATIO = 0.82          # gm_eff at f0 over its DC value, from the first transistor run
+RES_SHEET   = 325.0         # res_high_po body, ohm per square at nominal
+RES_HEAD    = 345.8         # res_high_po contact head, ohm um
+RES_WIDTH   = 5.0
 I_BASE      = 80e-6
 I_UNIT      = 48e-6
+I_TAIL_TYP  = I_BASE + 4 * I_UNIT    # recorded tail code at typical
+SINK_UM_PER_A = 8.0 / 25e-6          # sink unit of the bias mirror, W = 8 um at L = 1 um
+CASCODE_UM_PER_A = 4.0 / 25e-6       # cascode unit, W = 4 um at L = 0.5 um
+BANK_CENTRE = 14            # centres the recorded corner codes, 5 at ss and 26 at ff_cold
 
 
 @dataclass(frozen=True)
@@ -102,6 +109,12 @@ def degeneration(gm, gm_eff):
     return (gm / gm_eff - 1) / gm
 
 
+def res_high_po_length(resistance, width=RES_WIDTH):
+    """Drawn length of a res_high_po bar, its two heads included."""
+    head = RES_HEAD / (width + 0.1558)
+    return (resistance - head) * width / RES_SHEET - 0.247
+
+
 # ---------------------------------------------------------------- kit data
 
 def ngspice(deck, folder):
@@ -142,10 +155,10 @@ echo "vgs = $&vgs"
     return ngspice(deck, folder)
 
 
-def tank_loading(folder, fcode=16):
+def tank_loading(folder, fcode):
     """Differential admittance that the filter's blocks put on the tank, with the pair's tail open."""
     cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in
-                    ("qlc_bias", "qlc_gm", "qlc_negm", "qlc_tail_dac", "qlc_cap_bank", "qlc_buffer", "qlc_core", "qlc_inductor"))
+                    ("qlc_bias", "qlc_gm", "qlc_cap_bank", "qlc_buffer"))
     bits = " ".join(str(1.8 * ((fcode >> index) & 1)) for index in range(5))
     deck = f"""* tank loading
 .lib {KIT} tt
@@ -165,12 +178,9 @@ xbufp  tankp  outp  nbias  ncas  vdd  0  qlc_buffer
 xbufn  tankn  outn  nbias  ncas  vdd  0  qlc_buffer
 c_load_p  outp  0  200f
 c_load_n  outn  0  200f
-xpc  tankp  tankn  0 0 0 0 0 0 0 0 0 vcm nbias ncas vdd 0 qlc_fixed_probe
-.subckt qlc_fixed_probe tankp tankn f0 f1 f2 f3 f4 q0 q1 q2 q3 vcm nbias ncas vdd vss
-.ends qlc_fixed_probe
 .control
 ac lin 1 {F0} {F0}
-let y = -i(v_tank_p) / 1
+let y = -i(v_tank_p)
 let g_blocks = real(y)
 let c_blocks = imag(y) / (2 * pi * {F0})
 echo "g_blocks = $&g_blocks"
@@ -192,12 +202,14 @@ def size(folder):
 
     # input pair
     gm_point = device_point(folder, 100, 0.25, 20, I_GM_SIDE, 1.0)
-    rs = degeneration(gm_point["gm"], GM_EFF)
-    report += [("gm of one input device", gm_point["gm"] * 1e3, "mS"), ("Rs for gm_eff", rs, "ohm"),
-               ("gm Rs", gm_point["gm"] * rs, "")]
+    gm = gm_point["gm"]
+    rs = max(degeneration(gm, GM_EFF / F0_GM_RATIO), GM_RS_MIN / gm)
+    report += [("gm of one input device", gm * 1e3, "mS"), ("Rs for gm_eff at DC", degeneration(gm, GM_EFF), "ohm"),
+               ("Rs for gm_eff at f0, floored at gm Rs = 1.3", rs, "ohm"), ("gm Rs", gm * rs, ""),
+               ("degeneration bar length, 2 Rs, w = 5", res_high_po_length(2 * rs), "um")]
 
     # tank loss, every block but the pair
-    loading = tank_loading(folder)
+    loading = tank_loading(folder, BANK_CENTRE)
     g_blocks = loading["g_blocks"]
     gp = 1 / inductor.rp + g_blocks
     report += [("G of the inductor", 1e3 / inductor.rp, "mS"), ("G of gm stage, bank and buffers", g_blocks * 1e3, "mS"),
@@ -207,15 +219,21 @@ def size(folder):
     gm0_needed = gm0_for(Q_TRIM, inductor.lp, gp)
     pair = device_point(folder, 5, 0.25, 2, I_TAIL_TYP / 2, 1.0)
     gm0 = pair_gm0(pair["gm"], pair["gds"])
-    report += [("Gm0 needed at Q = 31.6", gm0_needed * 1e3, "mS"), ("Gm0 of the pair at the typical code", gm0 * 1e3, "mS"),
+    report += [("Gm0 needed at Q = 30", gm0_for(Q_TARGET, inductor.lp, gp) * 1e3, "mS"),
+               ("Gm0 needed at Q = 31.6", gm0_needed * 1e3, "mS"), ("Gm0 of the pair at the typical code", gm0 * 1e3, "mS"),
                ("Q at the typical code", q_enhanced(inductor.lp, gp, gm0), "")]
+
+    # tail DAC
+    report += [("DAC base sink W at L = 1", I_BASE * SINK_UM_PER_A, "um"), ("DAC unit sink W at L = 1", I_UNIT * SINK_UM_PER_A, "um"),
+               ("DAC unit cascode W at L = 0.5", I_UNIT * CASCODE_UM_PER_A, "um"),
+               ("DAC span", (I_BASE + 15 * I_UNIT) * 1e3, "mA")]
 
     # fixed capacitor
     c_pair = pair["cgg"] / 2
     cpar = inductor.cp + loading["c_blocks"] + c_pair
     fixed = c_pc(inductor.lp, cpar)
-    report += [("Cpar at bank code 16", cpar * 1e15, "fF"), ("C_PC", fixed * 1e15, "fF"),
-               ("C_PC plate side, two plates", mim_side_um(fixed), "um")]
+    report += [(f"Cpar at bank code {BANK_CENTRE}", cpar * 1e15, "fF"), ("C_PC", fixed * 1e15, "fF"),
+               ("C_PC plate side, two plates", mim_side_um(fixed / 2), "um")]
     return report
 
 
@@ -227,7 +245,7 @@ def main(argv):
         report = size(folder)
     lines = ["# qlc_sizing.txt      sizing script output at typical",
              "# Generated by qlc/sizing.py (make sizing) from the kit's models. Do not edit.", ""]
-    lines += [f"{name:<40} {value:>10.4g}  {unit}" for name, value, unit in report]
+    lines += [f"{name:<46} {value:>10.4g}  {unit}" for name, value, unit in report]
     Path(args.output).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

@@ -159,8 +159,9 @@ def record(config, netlist):
     for name, corner_id in corners(config):
         run = subprocess.run(["signoff", "sim", config, "trim", "--corner", name],
                              cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        # A missed trim_match row makes the run exit 1, which is the point of recording anew.
         match = re.search(rf"^trim {name}: (.*)$", run.stdout, re.MULTILINE)
-        if run.returncode != 0 or not match:
+        if not match:
             raise TrimError(f"trim search failed at {name}:\n{run.stdout}{run.stderr}")
         figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", match[1]))
         found[corner_id] = {key: int(float(figures[key])) for key in ("fcode", "qcode", "qcode_high")}
