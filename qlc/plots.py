@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# plots.py      datasheet curves from the last sign-off run
+# ------------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from qlc.qextract import ExtractionError, extract, read_wrdata
+
+ROOT    = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+
+def response(run, output):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in CORNERS:
+        freq, h = read_wrdata(run / "ac" / corner / "ac.dat")
+        axis.plot(freq / 1e9, 20 * np.log10(np.abs(h)), label=corner)
+    axis.axvspan(2.442 * 0.99, 2.442 * 1.01, color="0.9")
+    axis.set_xlim(2.2, 2.7)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("gain, input pins to outputs (dB)")
+    axis.set_title("Trimmed response, schematic, make check run")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output / "response.png")
+
+
+def tail_sweep(run, output):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in CORNERS:
+        points = []
+        for path in (run / "trim" / corner).glob("sweep_f*_q*.dat"):
+            fcode, qcode = map(int, re.findall(r"\d+", path.stem))
+            points.append((fcode, qcode, path))
+        bank = max({fcode for fcode, _, _ in points}, key=lambda code: sum(f == code for f, _, _ in points))
+        codes, q = [], []
+        for fcode, qcode, path in sorted(points, key=lambda point: point[1]):
+            if fcode != bank:
+                continue
+            try:
+                value = extract(*read_wrdata(path)).q
+            except ExtractionError:
+                continue
+            if value > 0:
+                codes.append(qcode)
+                q.append(value)
+        axis.plot(codes, q, "o-", label=f"{corner}, bank code {bank}")
+    axis.axhspan(25, 40, color="0.9")
+    axis.set_ylim(0, 80)
+    axis.set_xlabel("tail code")
+    axis.set_ylabel("Q_enh")
+    axis.set_title("Q against tail code, schematic, trim bench")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output / "q_tail_code.png")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m qlc.plots")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "qlc_bandpass" / "spec"))
+    parser.add_argument("--output", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    run, output = Path(args.run), Path(args.output)
+    response(run, output)
+    tail_sweep(run, output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
