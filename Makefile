@@ -6,7 +6,7 @@ CONFIG  := signoff/qlc_bandpass.toml
 PYTHON  := python3
 SIGNOFF := signoff
 
-.PHONY: all sim check test signoff trim sizing plots
+.PHONY: all sim check test signoff pending trim sizing plots
 
 all: check
 
@@ -16,13 +16,17 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 # ---------------------------------------------------------------- checks
-check: test signoff
+check: test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 # ---------------------------------------------------------------- design
 trim:

@@ -18,6 +18,16 @@ ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
+def finish(figure, axis, xlabel, ylabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def response(run, output):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner in CORNERS:
@@ -25,13 +35,8 @@ def response(run, output):
         axis.plot(freq / 1e9, 20 * np.log10(np.abs(h)), label=corner)
     axis.axvspan(2.442 * 0.99, 2.442 * 1.01, color="0.9")
     axis.set_xlim(2.2, 2.7)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("gain, input pins to outputs (dB)")
-    axis.set_title("Trimmed response, schematic, make check run")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(output / "response.png")
+    finish(figure, axis, "frequency (GHz)", "gain, input pins to outputs (dB)",
+           "Trimmed response, schematic, make check run", output / "response.png")
 
 
 def tail_sweep(run, output):
@@ -56,13 +61,8 @@ def tail_sweep(run, output):
         axis.plot(codes, q, "o-", label=f"{corner}, bank code {bank}")
     axis.axhspan(25, 40, color="0.9")
     axis.set_ylim(0, 80)
-    axis.set_xlabel("tail code")
-    axis.set_ylabel("Q_enh")
-    axis.set_title("Q against tail code, schematic, trim bench")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(output / "q_tail_code.png")
+    finish(figure, axis, "tail code", "Q_enh", "Q against tail code, schematic, trim bench",
+           output / "q_tail_code.png")
 
 
 def main(argv):
