@@ -61,10 +61,11 @@ the model, which is not built.
 | High Q_enh, stretch | 55 to 70 | 64.5 | | | | met, schematic |
 | High-Q ring-down (dB), stretch | at least 1 | 10.5 | | | | met, schematic |
 
-The project adds two rows of its own to the trim bench, which repeats the
+The project adds rows of its own. Two hold the trim bench, which repeats the
 code search on the netlist being judged. The search gave the recorded codes
 at all four corners, and the bank codes were 14, 5, 5 and 26, inside the
-allowed 3 to 28.
+allowed 3 to 28. A third keeps the ring bench's kick at or below 20 mV on
+the tank, so that the pair stays linear. It was 8.5, 8.5, 7.6 and 9.8 mV.
 
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
