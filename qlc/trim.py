@@ -16,6 +16,7 @@ ROOT      = Path(__file__).resolve().parent.parent
 CODES     = ROOT / "trim" / "codes.spice"
 F_TARGET  = 2.442e9
 Q_TARGET  = 31.6
+Q_HIGH    = 62.5
 BANK_MAX  = 31
 TAIL_MAX  = 15
 MARK      = "@@trim-step-done"
@@ -79,21 +80,28 @@ def search_bank(spice):
     return min(nearest, key=lambda code: abs(spice.sweep(code, 0).f0_hz - F_TARGET))
 
 
-def stable_q(spice, fcode, qcode):
-    try:
-        return spice.sweep(fcode, qcode).q
-    except ExtractionError:
-        return float("-inf")
+def sweep_tail(spice, fcode):
+    """One sweep per tail code; a sweep the extractor cannot read counts as unstable."""
+    found = []
+    for code in range(TAIL_MAX + 1):
+        try:
+            found.append(spice.sweep(fcode, code))
+        except ExtractionError:
+            found.append(None)
+    return found
 
 
-def search_tail(spice, fcode):
-    """The code nearest Q_TARGET whose next higher code still rings down."""
-    q = [stable_q(spice, fcode, code) for code in range(TAIL_MAX + 1)]
+def q_of(resonance):
+    return resonance.q if resonance else float("-inf")
+
+
+def choose_tail(sweeps, target=Q_TARGET):
+    """The code nearest target whose next higher code (the top code alone) still rings down."""
+    q = [q_of(resonance) for resonance in sweeps]
     allowed = [code for code in range(TAIL_MAX + 1) if q[code] > 0 and q[min(code + 1, TAIL_MAX)] > 0]
     if not allowed:
         raise TrimError("no tail code has a stable next code")
-    best = min(allowed, key=lambda code: abs(q[code] - Q_TARGET))
-    return best, q
+    return min(allowed, key=lambda code: abs(q[code] - target))
 
 
 # ---------------------------------------------------------------- record
@@ -124,16 +132,17 @@ def deck(folder):
 
 
 def search():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner_id = int(os.environ.get("SIGNOFF_CORNER_ID", "0"))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner_id = int(os.environ["SIGNOFF_CORNER_ID"])
     spice = Spice(deck(folder), folder)
     try:
         fcode = search_bank(spice)
-        qcode, q = search_tail(spice, fcode)
-        high = min(range(TAIL_MAX + 1), key=lambda code: abs(q[code] - 62.5) if q[code] > 0 else float("inf"))
-        final = spice.sweep(fcode, qcode)
+        sweeps = sweep_tail(spice, fcode)
     finally:
         spice.close()
+    qcode = choose_tail(sweeps)
+    high = choose_tail(sweeps, Q_HIGH)
+    q = [q_of(resonance) for resonance in sweeps]
 
     codes = recorded(corner_id)
     match = int(codes["fcode_rec"] == fcode and codes["qcode_rec"] == qcode)
@@ -142,7 +151,7 @@ def search():
     print(f"qcode_high = {high}")
     print(f"q_code = {q[qcode]:.4g}")
     print(f"q_next = {q[min(qcode + 1, TAIL_MAX)]:.4g}")
-    print(f"f0_ghz = {final.f0_hz / 1e9:.6g}")
+    print(f"f0_ghz = {sweeps[qcode].f0_hz / 1e9:.6g}")
     print(f"recorded_match = {match}")
     return 0
 

@@ -2,6 +2,10 @@
 # test_trim.py      code choice of the trim search
 # ------------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from qlc import trim
@@ -39,33 +43,35 @@ def test_bank_stops_at_its_ends(f_zero):
     assert fcode == (0 if f_zero < trim.F_TARGET else trim.BANK_MAX)
 
 
+def choose(table):
+    return trim.choose_tail(trim.sweep_tail(FakeSpice(table), 10))
+
+
 def test_tail_takes_the_code_nearest_the_target():
-    qcode, _ = trim.search_tail(FakeSpice(RISING), 10)
-    assert qcode == 4
+    assert choose(RISING) == 4
+    assert trim.choose_tail(trim.sweep_tail(FakeSpice(RISING), 10), trim.Q_HIGH) == 14
 
 
 def test_tail_skips_a_code_whose_next_code_oscillates():
     table = [18, 22, 26, -80, -40, -30, -25, -20, -18, -16, -15, -14, -13, -12, -11, -10]
-    qcode, _ = trim.search_tail(FakeSpice(table), 10)
-    assert qcode == 1
+    assert choose(table) == 1
 
 
 def test_tail_counts_a_failed_extraction_as_unstable():
     table = [24, 29, None, None, None, None, None, None, None, None, None, None, None, None, None, None]
-    qcode, q = trim.search_tail(FakeSpice(table), 10)
-    assert qcode == 0
-    assert q[2] == float("-inf")
+    sweeps = trim.sweep_tail(FakeSpice(table), 10)
+    assert trim.choose_tail(sweeps) == 0
+    assert sweeps[2] is None and trim.q_of(sweeps[2]) == float("-inf")
 
 
 def test_tail_at_the_top_code_needs_only_itself():
     table = [5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 29]
-    qcode, _ = trim.search_tail(FakeSpice(table), 10)
-    assert qcode == 15
+    assert choose(table) == 15
 
 
 def test_tail_fails_with_no_stable_code():
     with pytest.raises(trim.TrimError):
-        trim.search_tail(FakeSpice([-10] * 16), 10)
+        choose([-10] * 16)
 
 
 def test_recorded_codes_by_corner(tmp_path):
@@ -82,3 +88,11 @@ def test_recorded_codes_missing_a_line(tmp_path):
     path.write_text(".param fcode_rec = {corner_id == 0 ? 14 : 14}\n")
     with pytest.raises(trim.TrimError):
         trim.recorded(0, path)
+
+
+def test_search_outside_a_signoff_run_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, "-m", "qlc.trim"], env=environment, capture_output=True, text=True,
+                         cwd=trim.ROOT, timeout=60)
+    assert run.returncode != 0
+    assert "recorded_match" not in run.stdout
