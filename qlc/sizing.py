@@ -159,7 +159,6 @@ def tank_loading(folder, fcode):
     """Differential admittance that the filter's blocks put on the tank, with the pair's tail open."""
     cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in
                     ("qlc_bias", "qlc_gm", "qlc_cap_bank", "qlc_buffer"))
-    bits = " ".join(str(1.8 * ((fcode >> index) & 1)) for index in range(5))
     deck = f"""* tank loading
 .lib {KIT} tt
 .option num_threads=1
@@ -173,7 +172,7 @@ v_tank_n  tankn  vdd  dc 0  ac -0.5
 xbias  iref  nbias  ncas  vcm  vdd  0  qlc_bias
 xgm    inp  inn  tankp  tankn  vcm  nbias  ncas  0  qlc_gm
 xbank  tankp  tankn  {' '.join(f'f{index}' for index in range(5))}  vdd  0  qlc_cap_bank
-{chr(10).join(f'v_f{index}  f{index}  0  {level}' for index, level in enumerate(bits.split()))}
+{chr(10).join(f'v_f{index}  f{index}  0  {1.8 * ((fcode >> index) & 1)}' for index in range(5))}
 xbufp  tankp  outp  nbias  ncas  vdd  0  qlc_buffer
 xbufn  tankn  outn  nbias  ncas  vdd  0  qlc_buffer
 c_load_p  outp  0  200f
