@@ -2,6 +2,7 @@
 * ac.sp      trimmed response: f0, Q_enh and gain
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 v_src_p  src_p  0  dc 0  ac  0.5

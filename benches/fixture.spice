@@ -2,7 +2,6 @@
 * fixture.spice      filter, supply, trim pins and mixer loads
 * ------------------------------------------------------------------------------
 
-.include ../trim/codes.spice
 .include ../cells/qlc_inductor.spice
 .include ../cells/qlc_core.spice
 .include ../cells/qlc_filter.spice

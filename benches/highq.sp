@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
-* highq.sp      response and ring-down at the high-Q code
+* highq.sp      response and tank ring-down at the high-Q code
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- source
@@ -23,14 +24,10 @@ ac lin 1601 2.0g 2.8g
 let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata ac.dat response
 
+save xdut.tankp xdut.tankn
 tran 2p 18n 0 2p
-let ring = v(outp) - v(outn)
-meas tran early_max max ring from=4n to=8n
-meas tran early_min min ring from=4n to=8n
-meas tran late_max max ring from=14n to=18n
-meas tran late_min min ring from=14n to=18n
-let decay_db = 20 * log10((early_max - early_min) / (late_max - late_min))
-echo "decay_db = $&decay_db"
+let tank = v(xdut.tankp) - v(xdut.tankn)
+wrdata ring_high.dat tank
 .endc
 
 .end

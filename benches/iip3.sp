@@ -2,6 +2,7 @@
 * iip3.sp      two-tone intermodulation at 2.432 and 2.452 GHz
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- tones

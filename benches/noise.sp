@@ -2,6 +2,7 @@
 * noise.sp      noise figure at f0 from .noise
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- drive

@@ -2,6 +2,7 @@
 * passband.sp      in-band tone against a 2.142 GHz tone
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- tones

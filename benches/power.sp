@@ -2,6 +2,7 @@
 * power.sp      supply ramp and idle power at the recorded code
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 v_src_p  src_p  0  0

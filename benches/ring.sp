@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
-* ring.sp      ring-down after a kick, recorded and next tail code
+* ring.sp      tank ring-down after a kick, recorded and next tail code
 * ------------------------------------------------------------------------------
 
+.include ../trim/codes.spice
 .include fixture.spice
 
 * ---------------------------------------------------------------- kick
@@ -18,31 +19,17 @@ v_next  next_code  0  {qcode_next}
 
 .control
 option num_threads=1
+save xdut.tankp xdut.tankn next_code
 tran 2p 18n 0 2p
 let tank = v(xdut.tankp) - v(xdut.tankn)
-let ring = v(outp) - v(outn)
-meas tran kick_max max tank from=1n to=4n
-meas tran kick_min min tank from=1n to=4n
-meas tran early_max max ring from=4n to=8n
-meas tran early_min min ring from=4n to=8n
-meas tran late_max max ring from=14n to=18n
-meas tran late_min min ring from=14n to=18n
-let kick_mv = 1000 * max(abs(kick_max), abs(kick_min))
-let decay_code_db = 20 * log10((early_max - early_min) / (late_max - late_min))
-echo "kick_mv = $&kick_mv"
-echo "decay_code_db = $&decay_code_db"
-
+wrdata ring_code.dat tank
 let next = v(next_code)[0]
+
 alterparam qcode_run = $&next
 reset
 tran 2p 18n 0 2p
-let ring = v(outp) - v(outn)
-meas tran early_max max ring from=4n to=8n
-meas tran early_min min ring from=4n to=8n
-meas tran late_max max ring from=14n to=18n
-meas tran late_min min ring from=14n to=18n
-let decay_next_db = 20 * log10((early_max - early_min) / (late_max - late_min))
-echo "decay_next_db = $&decay_next_db"
+let tank = v(xdut.tankp) - v(xdut.tankn)
+wrdata ring_next.dat tank
 .endc
 
 .end

@@ -7,7 +7,7 @@
 
 xgm    inp  inn  tankp  tankn  vcm  nbias  ncas  vss  qlc_gm
 xnegm  tankp  tankn  tail  vss  qlc_negm
-xdac   tail  qcode0  qcode1  qcode2  qcode3  nbias  ncas  vss  qlc_tail_dac
+xdac   tail  qcode0  qcode1  qcode2  qcode3  nbias  ncas  vdd  vss  qlc_tail_dac
 xbank  tankp  tankn  fcode0  fcode1  fcode2  fcode3  fcode4  vdd  vss  qlc_cap_bank
 
 * ---------------------------------------------------------------- fixed C

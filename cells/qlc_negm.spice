@@ -5,10 +5,10 @@
 .subckt qlc_negm tankp tankn tail vss
 
 * ---------------------------------------------------------------- pair
-* Small W/L keeps the pair near gm/Id = 8, so one tail step moves Q gently
-* and the ff_cold code 0 stays below Q = 25.
-xm_p   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8  w=5  l=0.25  nf=2  ad=0.725  as=1.45  pd=5.58  ps=11.2   ; Gm0 0.6 mS at 0.3 mA
-xm_n   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8  w=5  l=0.25  nf=2  ad=0.725  as=1.45  pd=5.58  ps=11.2
+* Moderate inversion, so Gm0 grows nearly with the tail current and the 4-bit
+* DAC spans the cold and hot tank losses. Four 4.5 um fingers each, drawn ABBA.
+xm_p   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8  w=18  l=0.25  nf=4  ad=2.61  as=3.915  pd=19.16  ps=28.74   ; gm/Id 19 at the typical code
+xm_n   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8  w=18  l=0.25  nf=4  ad=2.61  as=3.915  pd=19.16  ps=28.74
 
 * ---------------------------------------------------------------- wiring
 c_wire_tankp  tankp  vss  3f     ; estimated wire load

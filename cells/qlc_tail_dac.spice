@@ -3,42 +3,44 @@
 * ------------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- unit
-* 48 uA, a copy of the reference cascode at twice its width ratio
+* 15.6 uA, 5/8 of the reference unit of qlc_bias
 .subckt qlc_tail_unit tail enable nbias ncas vss
-xm_sw   tail   enable  cas   vss  sky130_fd_pr__nfet_01v8  w=4      l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58    ; 10 mV drop at 48 uA
-xm_cas  cas    ncas    sink  vss  sky130_fd_pr__nfet_01v8  w=7.68   l=0.5   ad=2.23  as=2.23  pd=15.9   ps=15.9    ; 1.92 x cascode unit
-xm_snk  sink   nbias   vss   vss  sky130_fd_pr__nfet_01v8  w=15.36  l=1     ad=4.45  as=4.45  pd=31.3   ps=31.3    ; 1.92 x sink unit
+xm_sw   tail   enable  cas   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58    ; 10 mV drop
+xm_cas  cas    ncas    sink  vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.5   ad=0.725  as=0.725  pd=5.58  ps=5.58    ; 5/8 of the cascode unit
+xm_snk  sink   nbias   vss   vss  sky130_fd_pr__nfet_01v8  w=5    l=1     ad=1.45   as=1.45   pd=10.6  ps=10.6    ; 5/8 of the sink unit
 .ends qlc_tail_unit
 
 * ---------------------------------------------------------------- DAC
-.subckt qlc_tail_dac tail qcode0 qcode1 qcode2 qcode3 nbias ncas vss
+.subckt qlc_tail_dac tail qcode0 qcode1 qcode2 qcode3 nbias ncas vdd vss
 
-* base, always on
-xm_bcas  tail   ncas   bsink  vss  sky130_fd_pr__nfet_01v8  w=12.8  l=0.5  ad=3.71  as=3.71  pd=26.2  ps=26.2   ; 80 uA keeps code 0 below Q = 25
-xm_bsnk  bsink  nbias  vss    vss  sky130_fd_pr__nfet_01v8  w=25.6  l=1    ad=7.42  as=7.42  pd=51.8  ps=51.8
+* base
+* Two units held on. The base is drawn as the same unit cells as the bits,
+* so it keeps their ratio over process and mismatch.
+xbase_0  tail  vdd  nbias  ncas  vss  qlc_tail_unit
+xbase_1  tail  vdd  nbias  ncas  vss  qlc_tail_unit
 
 * bit 0
-xu0a   tail  qcode0  nbias  ncas  vss  qlc_tail_unit
+xbit0_0   tail  qcode0  nbias  ncas  vss  qlc_tail_unit
 
 * bit 1
-xu1a   tail  qcode1  nbias  ncas  vss  qlc_tail_unit
-xu1b   tail  qcode1  nbias  ncas  vss  qlc_tail_unit
+xbit1_0   tail  qcode1  nbias  ncas  vss  qlc_tail_unit
+xbit1_1   tail  qcode1  nbias  ncas  vss  qlc_tail_unit
 
 * bit 2
-xu2a   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
-xu2b   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
-xu2c   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
-xu2d   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
+xbit2_0   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
+xbit2_1   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
+xbit2_2   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
+xbit2_3   tail  qcode2  nbias  ncas  vss  qlc_tail_unit
 
 * bit 3
-xu3a   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3b   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3c   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3d   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3e   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3f   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3g   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
-xu3h   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_0   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_1   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_2   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_3   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_4   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_5   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_6   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
+xbit3_7   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
 
 * ---------------------------------------------------------------- wiring
 c_wire_tail  tail  vss  10f    ; estimated wire load

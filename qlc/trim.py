@@ -14,12 +14,15 @@ from qlc.qextract import ExtractionError, extract, read_wrdata
 
 ROOT      = Path(__file__).resolve().parent.parent
 CODES     = ROOT / "trim" / "codes.spice"
+TABLES    = ROOT / "doc" / "tables"
 F_TARGET  = 2.442e9
 Q_TARGET  = 31.6
 Q_HIGH    = 62.5
 BANK_MAX  = 31
 TAIL_MAX  = 15
+NO_RECORD = -1
 MARK      = "@@trim-step-done"
+NAMES     = ("fcode", "qcode", "qcode_high")
 
 
 class TrimError(Exception):
@@ -67,17 +70,17 @@ class Spice:
 
 # ---------------------------------------------------------------- search
 
-def search_bank(spice):
-    """Bisection at tail code 0, where the tank is well damped at every corner."""
+def search_bank(spice, qcode=0):
+    """Bisection on f0 at one tail code, then the nearer of the two codes about the target."""
     low, high = 0, BANK_MAX
     for _ in range(5):
         middle = (low + high) // 2
-        if spice.sweep(middle, 0).f0_hz > F_TARGET:
+        if spice.sweep(middle, qcode).f0_hz > F_TARGET:
             low = middle + 1
         else:
             high = middle
     nearest = [code for code in (low - 1, low) if 0 <= code <= BANK_MAX]
-    return min(nearest, key=lambda code: abs(spice.sweep(code, 0).f0_hz - F_TARGET))
+    return min(nearest, key=lambda code: abs(spice.sweep(code, qcode).f0_hz - F_TARGET))
 
 
 def sweep_tail(spice, fcode):
@@ -104,24 +107,57 @@ def choose_tail(sweeps, target=Q_TARGET):
     return min(allowed, key=lambda code: abs(q[code] - target))
 
 
-# ---------------------------------------------------------------- record
+def largest_step(sweeps, code):
+    """Largest relative change of Q from the chosen code to either neighbour."""
+    q = [q_of(resonance) for resonance in sweeps]
+    neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= TAIL_MAX]
+    return max(abs(q[other] - q[code]) / q[code] for other in neighbours)
 
-def recorded(corner_id, path=CODES):
-    text = path.read_text()
-    codes = {}
-    for name in ("fcode_rec", "qcode_rec", "qcode_high_rec"):
-        match = re.search(rf"^\.param {name} *= (.*)$", text, re.MULTILINE)
-        if not match:
-            raise TrimError(f"{path}: no {name}")
-        table = dict(re.findall(r"corner_id == (\d+) \? (\d+)", match[1]))
-        codes[name] = int(table.get(str(corner_id), match[1].split(":")[-1].strip(" {}")))
-    return codes
+
+def inverse_q(resonance, code):
+    if resonance is None:
+        raise TrimError(f"tail code {code} gave no readable resonance")
+    return 1.0 / resonance.q
+
+
+def search():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner_id = int(os.environ["SIGNOFF_CORNER_ID"])
+    spice = Spice(deck(folder), folder)
+    try:
+        # The pair's capacitance and the enhancement move f0 with the tail code,
+        # so the bank is searched again at the chosen tail code.
+        first_bank = search_bank(spice, 0)
+        first_tail = choose_tail(sweep_tail(spice, first_bank))
+        fcode = search_bank(spice, first_tail)
+        sweeps = sweep_tail(spice, fcode)
+    finally:
+        spice.close()
+    qcode = choose_tail(sweeps)
+    high = choose_tail(sweeps, Q_HIGH)
+    q = [q_of(resonance) for resonance in sweeps]
+
+    codes = recorded(corner_id)
+    match = int((codes["fcode"], codes["qcode"], codes["qcode_high"]) == (fcode, qcode, high))
+    print(f"fcode = {fcode}")
+    print(f"qcode = {qcode}")
+    print(f"qcode_high = {high}")
+    print(f"q_code = {q[qcode]:.4g}")
+    print(f"q_next = {q[min(qcode + 1, TAIL_MAX)]:.4g}")
+    print(f"f0_ghz = {sweeps[qcode].f0_hz / 1e9:.6g}")
+    print(f"f0_error_pct = {100 * (sweeps[qcode].f0_hz / F_TARGET - 1):.4g}")
+    print(f"inv_q_code0 = {inverse_q(sweeps[0], 0):.5g}")
+    print(f"inv_q_code15 = {inverse_q(sweeps[TAIL_MAX], TAIL_MAX):.5g}")
+    print(f"step_pct = {100 * largest_step(sweeps, qcode):.4g}")
+    print(f"recorded_match = {match}")
+    return 0
 
 
 def deck(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = (f"* trim search at {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
             f".include {header}\n.include {netlist}\n"
+            ".param fcode_rec = 0\n.param qcode_rec = 0\n.param qcode_high_rec = 0\n"
             f".include {ROOT / 'benches' / 'fixture.spice'}\n"
             "v_src_p  src_p  0  dc 0  ac  0.5\n"
             "v_src_n  src_n  0  dc 0  ac -0.5\n"
@@ -131,63 +167,113 @@ def deck(folder):
     return path
 
 
-def search():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner_id = int(os.environ["SIGNOFF_CORNER_ID"])
-    spice = Spice(deck(folder), folder)
-    try:
-        fcode = search_bank(spice)
-        sweeps = sweep_tail(spice, fcode)
-    finally:
-        spice.close()
-    qcode = choose_tail(sweeps)
-    high = choose_tail(sweeps, Q_HIGH)
-    q = [q_of(resonance) for resonance in sweeps]
+# ---------------------------------------------------------------- record
 
-    codes = recorded(corner_id)
-    match = int(codes["fcode_rec"] == fcode and codes["qcode_rec"] == qcode)
-    print(f"fcode = {fcode}")
-    print(f"qcode = {qcode}")
-    print(f"qcode_high = {high}")
-    print(f"q_code = {q[qcode]:.4g}")
-    print(f"q_next = {q[min(qcode + 1, TAIL_MAX)]:.4g}")
-    print(f"f0_ghz = {sweeps[qcode].f0_hz / 1e9:.6g}")
-    print(f"recorded_match = {match}")
-    return 0
+def read_record(path=CODES):
+    """Codes by corner_id, and the corner names and netlists noted beside them."""
+    text = path.read_text()
+    table = {}
+    for name in NAMES:
+        match = re.search(rf"^\.param {name}_rec *= (.*)$", text, re.MULTILINE)
+        if not match:
+            raise TrimError(f"{path}: no {name}_rec")
+        for corner_id, code in re.findall(r"corner_id == (\d+) \? (-?\d+)", match[1]):
+            table.setdefault(int(corner_id), {})[name] = int(code)
+    notes = {int(corner_id): (corner, netlist) for corner_id, corner, netlist in
+             re.findall(r"^\*\s+(\d+)\s+(\w+)\s+(\S.*\S)\s*$", text, re.MULTILINE)}
+    return table, notes
 
 
-# ---------------------------------------------------------------- recording
-
-def corners(config):
-    limits = tomllib.loads((ROOT / config).read_text())["include"]
-    return [(entry["name"], entry["params"]["corner_id"]) for entry in tomllib.loads((ROOT / limits).read_text())["corner"]]
+def recorded(corner_id, path=CODES):
+    table, _ = read_record(path)
+    return table.get(corner_id, dict.fromkeys(NAMES, NO_RECORD))
 
 
-def record(config, netlist):
-    found = {}
-    for name, corner_id in corners(config):
-        run = subprocess.run(["signoff", "sim", config, "trim", "--corner", name],
-                             cwd=ROOT, capture_output=True, text=True, timeout=1800)
+def write_record(table, notes, path=CODES):
+    def choice(name):
+        arms = " : ".join(f"corner_id == {corner_id} ? {table[corner_id][name]}" for corner_id in sorted(table))
+        return f"{{{arms} : {NO_RECORD}}}"
+
+    lines = ["* ------------------------------------------------------------------------------",
+             "* codes.spice      recorded trim codes by corner",
+             "* ------------------------------------------------------------------------------",
+             "* Generated by qlc/trim.py (make trim, make crossings). Do not edit.",
+             "* corner_id, corner and the netlist searched:"]
+    lines += [f"*   {corner_id:<3} {notes[corner_id][0]:<14} {notes[corner_id][1]}" for corner_id in sorted(table)]
+    lines += ["",
+              f".param fcode_rec      = {choice('fcode')}",
+              f".param qcode_rec      = {choice('qcode')}",
+              f".param qcode_high_rec = {choice('qcode_high')}",
+              "",
+              "* A corner with no record stops its run instead of taking another corner's codes.",
+              "v_record  record  0  {1 / (fcode_rec >= 0)}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def config_corners(config):
+    text = tomllib.loads((ROOT / config).read_text())
+    found = list(text.get("corner", []))
+    if "include" in text:
+        found += tomllib.loads((ROOT / text["include"]).read_text()).get("corner", [])
+    return [(entry["name"], entry["params"]["corner_id"]) for entry in found]
+
+
+def record(config, netlist, jobs):
+    table, notes = read_record()
+    out = ROOT / "build" / "work" / f"trim_{Path(config).stem}"
+    run = subprocess.run(["signoff", "sim", config, "trim", "--samples", "0", "-j", str(jobs), "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    sweeps = {}
+    for name, corner_id in config_corners(config):
         # A missed trim_match row makes the run exit 1, which is the point of recording anew.
         match = re.search(rf"^trim {name}: (.*)$", run.stdout, re.MULTILINE)
         if not match:
             raise TrimError(f"trim search failed at {name}:\n{run.stdout}{run.stderr}")
         figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", match[1]))
-        found[corner_id] = {key: int(float(figures[key])) for key in ("fcode", "qcode", "qcode_high")}
+        table[corner_id] = {key: int(float(figures[key])) for key in NAMES}
+        notes[corner_id] = (name, netlist)
+        sweeps[name] = tail_q(out / "spec" / "trim" / name, table[corner_id]["fcode"])
         print(f"{name}: {match[1]}")
+    write_record(table, notes)
+    write_sweeps(sweeps, config, netlist)
 
-    def table(key):
-        choices = " : ".join(f"corner_id == {corner_id} ? {codes[key]}" for corner_id, codes in sorted(found.items()))
-        return f"{{{choices} : {found[0][key]}}}"
 
-    CODES.write_text(
-        "* ------------------------------------------------------------------------------\n"
-        "* codes.spice      recorded trim codes by corner\n"
-        "* ------------------------------------------------------------------------------\n"
-        f"* Generated by qlc/trim.py (make trim) from the {netlist} netlists. Do not edit.\n"
-        f".param fcode_rec      = {table('fcode')}\n"
-        f".param qcode_rec      = {table('qcode')}\n"
-        f".param qcode_high_rec = {table('qcode_high')}\n")
+# ---------------------------------------------------------------- Q against tail code
+
+def tail_q(folder, fcode):
+    q = []
+    for code in range(TAIL_MAX + 1):
+        try:
+            q.append(extract(*read_wrdata(folder / f"sweep_f{fcode}_q{code}.dat")).q)
+        except ExtractionError:
+            q.append(None)
+    return q
+
+
+def write_sweeps(sweeps, config, netlist, folder=TABLES):
+    """Q at every tail code at the recorded bank code, one column a corner."""
+    corners = list(sweeps)
+    heading = f"Q against tail code, {Path(config).stem}"
+    cells = [["tail code", *corners]]
+    for code in range(TAIL_MAX + 1):
+        cells.append([str(code), *(f"{sweeps[corner][code]:.4g}" if sweeps[corner][code] is not None else "-"
+                                   for corner in corners)])
+    lines = [".. Generated by qlc/trim.py (make trim, make crossings) from the trim bench. Do not edit.", "",
+             heading, "=" * len(heading), "",
+             f"Q_enh on the {netlist} netlists at each corner's recorded bank code, from the",
+             "trim bench's final tail sweep. A negative Q is a right-half-plane pair, an",
+             "unstable tank, and a dash is a sweep that gave no resonance.", "",
+             *simple_table(cells)]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"q_tail_code_{Path(config).stem}.rst").write_text("\n".join(lines) + "\n")
+
+
+def simple_table(rows):
+    """An RST simple table, the first row its heading."""
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return [rule, body[0], rule, *body[1:], rule]
 
 
 def main(argv):
@@ -195,9 +281,10 @@ def main(argv):
     parser.add_argument("action", nargs="?", default="search", choices=["search", "record"])
     parser.add_argument("--config", default="signoff/qlc_bandpass.toml")
     parser.add_argument("--netlist", default="schematic", choices=["schematic", "extracted core"])
+    parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     if args.action == "record":
-        record(args.config, args.netlist)
+        record(args.config, args.netlist, args.jobs)
         return 0
     return search()
 

@@ -74,20 +74,48 @@ def test_tail_fails_with_no_stable_code():
         choose([-10] * 16)
 
 
-def test_recorded_codes_by_corner(tmp_path):
+def test_record_round_trip(tmp_path):
     path = tmp_path / "codes.spice"
-    path.write_text(".param fcode_rec      = {corner_id == 0 ? 14 : corner_id == 1 ? 5 : 14}\n"
-                    ".param qcode_rec      = {corner_id == 0 ? 3 : corner_id == 1 ? 0 : 3}\n"
-                    ".param qcode_high_rec = {corner_id == 0 ? 11 : corner_id == 1 ? 2 : 11}\n")
-    assert trim.recorded(1, path) == {"fcode_rec": 5, "qcode_rec": 0, "qcode_high_rec": 2}
-    assert trim.recorded(0, path)["qcode_rec"] == 3
+    table = {0: dict(fcode=14, qcode=3, qcode_high=11), 4: dict(fcode=5, qcode=0, qcode_high=2)}
+    notes = {0: ("tt", "schematic"), 4: ("ss_cold_hv", "extracted core")}
+    trim.write_record(table, notes, path)
+    assert trim.read_record(path) == (table, notes)
+    assert trim.recorded(4, path) == {"fcode": 5, "qcode": 0, "qcode_high": 2}
 
 
-def test_recorded_codes_missing_a_line(tmp_path):
+def test_corner_without_a_record(tmp_path):
     path = tmp_path / "codes.spice"
-    path.write_text(".param fcode_rec = {corner_id == 0 ? 14 : 14}\n")
+    trim.write_record({0: dict(fcode=14, qcode=3, qcode_high=11)}, {0: ("tt", "schematic")}, path)
+    assert trim.recorded(7, path) == dict.fromkeys(trim.NAMES, trim.NO_RECORD)
+    assert "{1 / (fcode_rec >= 0)}" in path.read_text()
+
+
+def test_record_missing_a_line(tmp_path):
+    path = tmp_path / "codes.spice"
+    path.write_text(".param fcode_rec = {corner_id == 0 ? 14 : -1}\n")
     with pytest.raises(trim.TrimError):
         trim.recorded(0, path)
+
+
+def test_step_is_the_larger_neighbour_in_either_order():
+    up = trim.sweep_tail(FakeSpice([20, 25, 30, 39, *RISING[4:]]), 10)
+    down = trim.sweep_tail(FakeSpice([20, 21, 30, 33, *RISING[4:]]), 10)
+    assert trim.largest_step(up, 2) == pytest.approx(0.30)
+    assert trim.largest_step(down, 2) == pytest.approx(0.30)
+
+
+def test_step_at_the_ends_has_one_neighbour():
+    sweeps = trim.sweep_tail(FakeSpice(RISING), 10)
+    assert trim.largest_step(sweeps, 0) == pytest.approx(4 / 18)
+    assert trim.largest_step(sweeps, 15) == pytest.approx(3 / 66)
+
+
+def test_inverse_q_is_negative_for_an_unstable_tank():
+    sweeps = trim.sweep_tail(FakeSpice([25, *[-40] * 15]), 10)
+    assert trim.inverse_q(sweeps[0], 0) == pytest.approx(0.04)
+    assert trim.inverse_q(sweeps[15], 15) == pytest.approx(-0.025)
+    with pytest.raises(trim.TrimError):
+        trim.inverse_q(None, 15)
 
 
 def test_search_outside_a_signoff_run_fails():
