@@ -12,7 +12,7 @@ xbank  tankp  tankn  fcode0  fcode1  fcode2  fcode3  fcode4  vdd  vss  qlc_cap_b
 
 * ---------------------------------------------------------------- fixed C
 * C_PC is split into two plates of opposite orientation to keep the tank symmetric.
-xc_pc_p  tankp  tankn  sky130_fd_pr__cap_mim_m3_1  w=11.85  l=11.85
-xc_pc_n  tankn  tankp  sky130_fd_pr__cap_mim_m3_1  w=11.85  l=11.85
+xc_pc_p  tankp  tankn  sky130_fd_pr__cap_mim_m3_1  w=11.59  l=11.59
+xc_pc_n  tankn  tankp  sky130_fd_pr__cap_mim_m3_1  w=11.59  l=11.59
 
 .ends qlc_core

@@ -12,44 +12,55 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from qlc import trim
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # ---------------------------------------------------------------- targets
-F0          = 2.442e9
-W0          = 2 * math.pi * F0
-Q_TARGET    = 30.0
-Q_TRIM      = 31.6
-TNOM        = 27.0
+F0            = 2.442e9
+W0            = 2 * math.pi * F0
+Q_TARGET      = 30.0
+Q_TRIM        = 31.6
+Q_CODE0_MAX   = 26.0        # tail code 0 at the cold end
+Q_CODE15_MIN  = 38.0        # tail code 15 at the hot end
+GM_ID_TARGET  = 18.5        # pair at the typical code, S/A
+TNOM          = 27.0
 
 # ---------------------------------------------------------------- inductor
 # Differential pi-model: two 2.5 nH halves with 2.39 ohm each, and 50 fF in
 # series with 200 ohm from each end to ground. The centre tap is a virtual
 # ground for the differential mode, so its own network drops out.
-L_SERIES    = 5.0e-9
-R_SERIES    = 4.78
-TC1         = 3e-3
-C_SUB       = 25e-15
-R_SUB       = 400.0
+L_SERIES      = 5.0e-9
+R_SERIES      = 4.78
+TC1           = 3e-3
+C_SUB         = 25e-15
+R_SUB         = 400.0
 
 # ---------------------------------------------------------------- MIM
-MIM_AREA_F  = 2.0e-15       # F per um2, nominal
-MIM_EDGE_UM = 0.15          # added to each side, nominal
+MIM_AREA_F    = 2.0e-15     # F per um2, nominal
+MIM_EDGE_UM   = 0.15        # added to each side, nominal
 
-# ---------------------------------------------------------------- budgets
-I_GM_SIDE   = 0.6e-3
-GM_EFF      = 3.5e-3
-GM_RS_MIN   = 1.3
-F0_GM_RATIO = 0.82          # gm_eff at f0 over its DC value, from the first transistor run
-RES_SHEET   = 325.0         # res_high_po body, ohm per square at nominal
-RES_HEAD    = 345.8         # res_high_po contact head, ohm um
-RES_WIDTH   = 5.0
-I_BASE      = 80e-6
-I_UNIT      = 48e-6
-I_TAIL_TYP  = I_BASE + 4 * I_UNIT    # recorded tail code at typical
-SINK_UM_PER_A = 8.0 / 25e-6          # sink unit of the bias mirror, W = 8 um at L = 1 um
-CASCODE_UM_PER_A = 4.0 / 25e-6       # cascode unit, W = 4 um at L = 0.5 um
-BANK_CENTRE = 14            # centres the recorded corner codes, 5 at ss and 26 at ff_cold
+# ---------------------------------------------------------------- input stage
+I_GM_SIDE     = 0.6e-3
+GM_EFF        = 3.5e-3
+GM_RS_MIN     = 1.3
+F0_GM_RATIO   = 0.82        # gm_eff at f0 over its DC value, from the first transistor run
+RES_SHEET     = 325.0       # res_high_po body, ohm per square at nominal
+RES_HEAD      = 345.8       # res_high_po contact head, ohm um
+RES_WIDTH     = 5.73        # one of the kit's fixed widths
+
+# ---------------------------------------------------------------- pair and DAC
+PAIR_LENGTH   = 0.25
+PAIR_FINGERS  = 4
+FINGER_GRID   = 0.25        # um
+BASE_UNITS    = 2
+SINK_UM_PER_A = 8.0 / 25e-6     # sink unit of the bias mirror, W = 8 um at L = 1 um
+CASCODE_UM_PER_A = 4.0 / 25e-6  # cascode unit, W = 4 um at L = 0.5 um
+SINK_GRID     = 0.5         # um, 1/16 of the reference sink
+BANK_CENTRE   = 14          # centres the recorded codes of the corners
 
 
 @dataclass(frozen=True)
@@ -58,6 +69,24 @@ class Parallel:
     rp: float
     cp: float
     q0: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:      str
+    process:   str
+    vdd:       float
+    temp:      float
+    passives:  str
+    corner_id: int
+
+
+# The cold end has the least tank loss and the pair's highest gm/Id, so it
+# bounds the base current. The hot end has the most loss and the lowest gm/Id,
+# so it bounds the top code. Both are crossings of the corner ranges.
+TYPICAL  = Corner("tt",         "tt", 1.80,  27, "typical", 0)
+COLD_END = Corner("ss_cold_hv", "ss", 1.98, -40, "high",    4)
+HOT_END  = Corner("ss_low_hot", "ss", 1.62,  85, "low",     7)
 
 
 # ---------------------------------------------------------------- equations
@@ -110,60 +139,93 @@ def degeneration(gm, gm_eff):
 
 
 def res_high_po_length(resistance, width=RES_WIDTH):
-    """Drawn length of a res_high_po bar, its two heads included."""
+    """Drawn length of a res_high_po bar, its contact head included."""
     head = RES_HEAD / (width + 0.1558)
     return (resistance - head) * width / RES_SHEET - 0.247
 
 
+def unit_range(base_max, top_min, base_units=BASE_UNITS):
+    """Units that a 4-bit DAC with base_units always on may have, and their geometric mean."""
+    low, high = top_min / (base_units + 15), base_max / base_units
+    if low > high:
+        raise RuntimeError(f"no unit current reaches both ends: {low * 1e6:.3g} uA needed, {high * 1e6:.3g} uA allowed")
+    return low, high, math.sqrt(low * high)
+
+
+def on_grid(value, grid):
+    return grid * round(value / grid)
+
+
 # ---------------------------------------------------------------- kit data
 
-def ngspice(deck, folder):
-    path = Path(folder) / "sizing.sp"
+def header(corner):
+    """Model includes of one corner, device and passive corners taken apart."""
+    passives = {"typical": "nom"}.get(corner.passives, corner.passives)
+    rescap = "res_typical__cap_typical" if corner.passives == "typical" else f"res_{passives}__cap_{passives}"
+    lines = [f"* {corner.name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {KIT}/continuous/parameters_fet_{corner.process}.spice",
+             f".include {KIT}/continuous/parameters_res_{passives}.spice",
+             f".include {KIT}/continuous/parameters_cap_{passives}.spice"]
+    lines += [f".include {KIT}/continuous/models_{group}.spice"
+              for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {KIT}/corners/{corner.process}.spice",
+              f".include {KIT}/corners/{corner.process}/specialized_cells.spice",
+              f".include {KIT}/rescap/{rescap}.spice", f".include {KIT}/rescap/{rescap}__lin.spice",
+              f".temp {corner.temp}", ".option num_threads=1"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
     values = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
-    if run.returncode != 0 or not values:
-        raise RuntimeError(f"ngspice failed on the sizing deck:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return {name: float(value) for name, value in values.items()}
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on the {name} deck:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return {key: float(value) for key, value in values.items()}
 
 
-def device_point(folder, width, length, nf, current, vds):
-    """gm and gds of one nfet_01v8 carrying current at vds, from the kit's model at typical."""
+@dataclass(frozen=True)
+class Curve:
+    """gm, gds and cgg of one pair device against its drain current."""
+    current: np.ndarray
+    gm:      np.ndarray
+    gds:     np.ndarray
+    cgg:     np.ndarray
+
+    def at(self, current):
+        return tuple(float(np.interp(current, self.current, values)) for values in (self.gm, self.gds, self.cgg))
+
+
+def pair_curve(folder, corner, width, length=PAIR_LENGTH, fingers=PAIR_FINGERS):
+    """One pair device with its gate and drain on the tank's DC level, swept in current."""
     device = "@m.xm.msky130_fd_pr__nfet_01v8"
-    deck = f"""* device point
-.lib {KIT} tt
-.option num_threads=1
-v_d  d  0  {vds}
-i_s  s  0  {current}
+    deck = header(corner) + f"""
+v_d  d  0  {corner.vdd}
+i_s  s  0  10u
 e_g  g  0  d  0  1
-xm   d  g  s  0  sky130_fd_pr__nfet_01v8  w={width}  l={length}  nf={nf}
+xm   d  g  s  0  sky130_fd_pr__nfet_01v8  w={width}  l={length}  nf={fingers}
 .control
 save {device}[gm] {device}[gds] {device}[cgg]
-op
-let gm = {device}[gm]
-let gds = {device}[gds]
-let cgg = {device}[cgg]
-let vgs = v(g) - v(s)
-echo "gm = $&gm"
-echo "gds = $&gds"
-echo "cgg = $&cgg"
-echo "vgs = $&vgs"
+dc i_s 2u 300u 2u
+wrdata pair.dat {device}[gm] {device}[gds] {device}[cgg]
 .endc
 .end
 """
-    return ngspice(deck, folder)
+    ngspice(deck, folder, "pair")
+    table = np.loadtxt(Path(folder) / "pair.dat")
+    return Curve(table[:, 0], table[:, 1], table[:, 3], table[:, 5])
 
 
-def tank_loading(folder, fcode):
+def tank_loading(folder, corner, fcode):
     """Differential admittance that the filter's blocks put on the tank, with the pair's tail open."""
     cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in
                     ("qlc_bias", "qlc_gm", "qlc_cap_bank", "qlc_buffer"))
-    deck = f"""* tank loading
-.lib {KIT} tt
-.option num_threads=1
-{cells}
-v_dd   vdd   0  1.8
+    pins = "\n".join(f"v_f{index}  f{index}  0  {corner.vdd * ((fcode >> index) & 1)}" for index in range(5))
+    deck = header(corner) + cells + f"""
+v_dd   vdd   0  {corner.vdd}
 i_ref  vdd   iref  25u
 r_src_p  inp  0  50
 r_src_n  inn  0  50
@@ -171,8 +233,8 @@ v_tank_p  tankp  vdd  dc 0  ac  0.5
 v_tank_n  tankn  vdd  dc 0  ac -0.5
 xbias  iref  nbias  ncas  vcm  vdd  0  qlc_bias
 xgm    inp  inn  tankp  tankn  vcm  nbias  ncas  0  qlc_gm
-xbank  tankp  tankn  {' '.join(f'f{index}' for index in range(5))}  vdd  0  qlc_cap_bank
-{chr(10).join(f'v_f{index}  f{index}  0  {1.8 * ((fcode >> index) & 1)}' for index in range(5))}
+xbank  tankp  tankn  f0  f1  f2  f3  f4  vdd  0  qlc_cap_bank
+{pins}
 xbufp  tankp  outp  nbias  ncas  vdd  0  qlc_buffer
 xbufn  tankn  outn  nbias  ncas  vdd  0  qlc_buffer
 c_load_p  outp  0  200f
@@ -187,10 +249,99 @@ echo "c_blocks = $&c_blocks"
 .endc
 .end
 """
-    return ngspice(deck, folder)
+    return ngspice(deck, folder, f"loading_{corner.name}")
+
+
+def pair_admittance(folder, corner, tail):
+    """Differential conductance and capacitance of the qlc_negm cell at one tail current."""
+    deck = header(corner) + f""".include {ROOT / 'cells' / 'qlc_negm.spice'}
+v_dd  vdd  0  {corner.vdd}
+v_p   tankp  vdd  dc 0  ac  0.5
+v_n   tankn  vdd  dc 0  ac -0.5
+i_tail  tail  0  {tail}
+xnegm  tankp  tankn  tail  0  qlc_negm
+.control
+ac lin 1 {F0} {F0}
+let y = -i(v_p)
+let g_pair = real(y)
+let c_pair = imag(y) / (2 * pi * {F0})
+echo "g_pair = $&g_pair"
+echo "c_pair = $&c_pair"
+.endc
+.end
+"""
+    return ngspice(deck, folder, "pair_admittance")
+
+
+def input_gm(folder):
+    device = "@m.xm.msky130_fd_pr__nfet_01v8"
+    deck = header(TYPICAL) + f"""
+v_d  d  0  1.0
+i_s  s  0  {I_GM_SIDE}
+e_g  g  0  d  0  1
+xm   d  g  s  0  sky130_fd_pr__nfet_01v8  w=100  l=0.25  nf=20
+.control
+save {device}[gm]
+op
+let gm = {device}[gm]
+echo "gm = $&gm"
+.endc
+.end
+"""
+    return ngspice(deck, folder, "input")["gm"]
+
+
+# ---------------------------------------------------------------- tank at a corner
+
+@dataclass(frozen=True)
+class Tank:
+    inductor: Parallel
+    g_blocks: float
+    c_blocks: float
+
+    @property
+    def gp(self):
+        return 1 / self.inductor.rp + self.g_blocks
+
+    def q(self, curve, tail):
+        gm, gds, _ = curve.at(tail / 2)
+        return q_enhanced(self.inductor.lp, self.gp, pair_gm0(gm, gds))
+
+    def tail_for(self, curve, q):
+        """Tail current that gives q; Q rises with the tail until the tank is unstable."""
+        low, high = curve.current[0] * 2, curve.current[-1] * 2
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if 0 < self.q(curve, middle) < q:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def tank(folder, corner, fcode):
+    loading = tank_loading(folder, corner, fcode)
+    return Tank(inductor_parallel(corner.temp), loading["g_blocks"], loading["c_blocks"])
 
 
 # ---------------------------------------------------------------- sizing
+
+def pair_width(folder, typical):
+    """Width whose gm/Id at the typical code's tail current is GM_ID_TARGET."""
+    def gm_over_id(width):
+        curve = pair_curve(folder, TYPICAL, width)
+        tail = typical.tail_for(curve, Q_TRIM)
+        return curve.at(tail / 2)[0] / (tail / 2)
+
+    low, high = 4.0, 40.0
+    for _ in range(12):
+        middle = 0.5 * (low + high)
+        if gm_over_id(middle) < GM_ID_TARGET:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
 
 def size(folder):
     report = []
@@ -200,36 +351,54 @@ def size(folder):
                ("Q0 of the inductor", inductor.q0, ""), ("tank C", c_tank * 1e12, "pF")]
 
     # input pair
-    gm_point = device_point(folder, 100, 0.25, 20, I_GM_SIDE, 1.0)
-    gm = gm_point["gm"]
+    gm = input_gm(folder)
     rs = max(degeneration(gm, GM_EFF / F0_GM_RATIO), GM_RS_MIN / gm)
     report += [("gm of one input device", gm * 1e3, "mS"), ("Rs for gm_eff at DC", degeneration(gm, GM_EFF), "ohm"),
                ("Rs for gm_eff at f0, floored at gm Rs = 1.3", rs, "ohm"), ("gm Rs", gm * rs, ""),
-               ("degeneration bar length, 2 Rs, w = 5", res_high_po_length(2 * rs), "um")]
+               (f"degeneration bar length, 2 Rs, w = {RES_WIDTH}", res_high_po_length(2 * rs), "um")]
 
-    # tank loss, every block but the pair
-    loading = tank_loading(folder, BANK_CENTRE)
-    g_blocks = loading["g_blocks"]
-    gp = 1 / inductor.rp + g_blocks
-    report += [("G of the inductor", 1e3 / inductor.rp, "mS"), ("G of gm stage, bank and buffers", g_blocks * 1e3, "mS"),
-               ("Gp of the whole tank", gp * 1e3, "mS"), ("effective Q0", 1 / (W0 * inductor.lp * gp), "")]
+    # tank loss at typical and at the two ends
+    typical = tank(folder, TYPICAL, BANK_CENTRE)
+    cold = tank(folder, COLD_END, trim.recorded(COLD_END.corner_id)["fcode"])
+    hot = tank(folder, HOT_END, trim.recorded(HOT_END.corner_id)["fcode"])
+    report += [("G of the inductor", 1e3 / inductor.rp, "mS"),
+               ("G of gm stage, bank and buffers", typical.g_blocks * 1e3, "mS"),
+               ("Gp of the whole tank", typical.gp * 1e3, "mS"),
+               ("effective Q0", 1 / (W0 * inductor.lp * typical.gp), ""),
+               ("Gm0 needed at Q = 30", gm0_for(Q_TARGET, inductor.lp, typical.gp) * 1e3, "mS"),
+               ("Gm0 needed at Q = 31.6", gm0_for(Q_TRIM, inductor.lp, typical.gp) * 1e3, "mS"),
+               (f"Gp at the cold end, {COLD_END.name}", cold.gp * 1e3, "mS"),
+               (f"Gp at the hot end, {HOT_END.name}", hot.gp * 1e3, "mS")]
 
     # cross-coupled pair
-    gm0_needed = gm0_for(Q_TRIM, inductor.lp, gp)
-    pair = device_point(folder, 5, 0.25, 2, I_TAIL_TYP / 2, 1.0)
-    gm0 = pair_gm0(pair["gm"], pair["gds"])
-    report += [("Gm0 needed at Q = 30", gm0_for(Q_TARGET, inductor.lp, gp) * 1e3, "mS"),
-               ("Gm0 needed at Q = 31.6", gm0_needed * 1e3, "mS"), ("Gm0 of the pair at the typical code", gm0 * 1e3, "mS"),
-               ("Q at the typical code", q_enhanced(inductor.lp, gp, gm0), "")]
+    width = pair_width(folder, typical)
+    drawn = PAIR_FINGERS * on_grid(width / PAIR_FINGERS, FINGER_GRID)
+    curve = pair_curve(folder, TYPICAL, drawn)
+    tail_typical = typical.tail_for(curve, Q_TRIM)
+    report += [(f"pair width for gm/Id = {GM_ID_TARGET}", width, "um"), ("pair width drawn, each device", drawn, "um"),
+               ("pair fingers", PAIR_FINGERS, ""), ("tail current at Q = 31.6", tail_typical * 1e6, "uA")]
 
     # tail DAC
-    report += [("DAC base sink W at L = 1", I_BASE * SINK_UM_PER_A, "um"), ("DAC unit sink W at L = 1", I_UNIT * SINK_UM_PER_A, "um"),
-               ("DAC unit cascode W at L = 0.5", I_UNIT * CASCODE_UM_PER_A, "um"),
-               ("DAC span", (I_BASE + 15 * I_UNIT) * 1e3, "mA")]
+    base_max = cold.tail_for(pair_curve(folder, COLD_END, drawn), Q_CODE0_MAX)
+    top_min = hot.tail_for(pair_curve(folder, HOT_END, drawn), Q_CODE15_MIN)
+    low, high, unit = unit_range(base_max, top_min)
+    sink = on_grid(unit * SINK_UM_PER_A, SINK_GRID)
+    unit_drawn = sink / SINK_UM_PER_A
+    report += [("tail at Q = 26, cold end", base_max * 1e6, "uA"), ("tail at Q = 38, hot end", top_min * 1e6, "uA"),
+               ("DAC unit, lowest", low * 1e6, "uA"), ("DAC unit, highest", high * 1e6, "uA"),
+               ("DAC base units", BASE_UNITS, ""), ("DAC unit current", unit_drawn * 1e6, "uA"),
+               ("DAC unit sink W at L = 1", sink, "um"),
+               ("DAC unit cascode W at L = 0.5", unit_drawn * CASCODE_UM_PER_A, "um"),
+               ("DAC span", (BASE_UNITS + 15) * unit_drawn * 1e3, "mA")]
 
     # fixed capacitor
-    c_pair = pair["cgg"] / 2
-    cpar = inductor.cp + loading["c_blocks"] + c_pair
+    # The floating Cgd sits across the whole tank swing, so the pair's
+    # capacitance is read from an AC run, not from cgg.
+    pair = pair_admittance(folder, TYPICAL, tail_typical)
+    report += [("pair conductance at that tail, AC", pair["g_pair"] * 1e3, "mS"),
+               ("-Gm0 of the pair at that tail, (gm - gds)/2", -pair_gm0(*curve.at(tail_typical / 2)[:2]) * 1e3, "mS"),
+               ("pair capacitance, differential", pair["c_pair"] * 1e15, "fF")]
+    cpar = inductor.cp + typical.c_blocks + pair["c_pair"]
     fixed = c_pc(inductor.lp, cpar)
     report += [(f"Cpar at bank code {BANK_CENTRE}", cpar * 1e15, "fF"), ("C_PC", fixed * 1e15, "fF"),
                ("C_PC plate side, two plates", mim_side_um(fixed / 2), "um")]
@@ -242,7 +411,7 @@ def main(argv):
     args = parser.parse_args(argv)
     with tempfile.TemporaryDirectory() as folder:
         report = size(folder)
-    lines = ["# qlc_sizing.txt      sizing script output at typical",
+    lines = ["# qlc_sizing.txt      sizing script output",
              "# Generated by qlc/sizing.py (make sizing) from the kit's models. Do not edit.", ""]
     lines += [f"{name:<46} {value:>10.4g}  {unit}" for name, value, unit in report]
     Path(args.output).write_text("\n".join(lines) + "\n")

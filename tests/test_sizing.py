@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -60,3 +62,62 @@ def test_degeneration():
     rs = sizing.degeneration(8.05e-3, 3.5e-3)
     assert 8.05e-3 / (1 + 8.05e-3 * rs) == pytest.approx(3.5e-3, rel=1e-9)
     assert 8.05e-3 * rs == pytest.approx(1.3, rel=0.01)
+
+
+# ---------------------------------------------------------------- netlists against the sizing output
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def sizing_output():
+    values = {}
+    for line in (ROOT / "cells" / "qlc_sizing.txt").read_text().splitlines():
+        match = re.match(r"^(\S.*?)\s{2,}(-?[\d.e+]+)\s*(\S*)$", line)
+        if match and not line.startswith("#"):
+            values[match[1]] = float(match[2])
+    return values
+
+
+def device(cell, name):
+    """Parameters of one device line of a cell, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / f"{cell}.spice").read_text())
+    line = re.search(rf"^{name}\s.*$", text, re.MULTILINE)
+    assert line, f"{name} not found in {cell}"
+    return {key: float(value) for key, value in re.findall(r"\b(\w+)=([\d.]+)", line[0])}
+
+
+def test_pair_has_the_sized_width():
+    sized = sizing_output()
+    for name in ("xm_p", "xm_n"):
+        pair = device("qlc_negm", name)
+        assert pair["w"] == sized["pair width drawn, each device"]
+        assert pair["nf"] == sized["pair fingers"]
+        assert pair["l"] == sizing.PAIR_LENGTH
+
+
+def test_dac_has_the_sized_units():
+    sized = sizing_output()
+    assert device("qlc_tail_dac", "xm_snk")["w"] == sized["DAC unit sink W at L = 1"]
+    assert device("qlc_tail_dac", "xm_cas")["w"] == pytest.approx(sized["DAC unit cascode W at L = 0.5"])
+    text = (ROOT / "cells" / "qlc_tail_dac.spice").read_text()
+    assert len(re.findall(r"^xbase_\d+\s+tail\s+vdd\s", text, re.MULTILINE)) == sized["DAC base units"]
+    for bit in range(4):
+        assert len(re.findall(rf"^xbit{bit}_\d+\s+tail\s+qcode{bit}\s", text, re.MULTILINE)) == 2 ** bit
+
+
+def test_degeneration_and_fixed_capacitor_have_the_sized_lengths():
+    sized = sizing_output()
+    degeneration = device("qlc_gm", "xr_deg")
+    assert degeneration["w"] == sizing.RES_WIDTH
+    assert degeneration["l"] == pytest.approx(sized[f"degeneration bar length, 2 Rs, w = {sizing.RES_WIDTH}"], abs=0.005)
+    for name in ("xc_pc_p", "xc_pc_n"):
+        plate = device("qlc_core", name)
+        assert plate["w"] == plate["l"] == pytest.approx(sized["C_PC plate side, two plates"], abs=0.005)
+
+
+def test_unit_range_needs_both_ends():
+    low, high, unit = sizing.unit_range(36e-6, 225e-6)
+    assert (low, high) == (pytest.approx(225e-6 / 17), pytest.approx(18e-6))
+    assert low < unit < high
+    with pytest.raises(RuntimeError):
+        sizing.unit_range(20e-6, 400e-6)
