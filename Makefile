@@ -6,7 +6,10 @@ CONFIG  := signoff/qlc_bandpass.toml
 PYTHON  := python3
 SIGNOFF := signoff
 
-.PHONY: all sim check test signoff pending trim sizing plots
+PYTHON_EXE ?= python3
+JOBS    := 4
+
+.PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings
 
 all: check
 
@@ -30,10 +33,30 @@ pending:
 
 # ---------------------------------------------------------------- design
 trim:
-	$(PYTHON) -m qlc.trim record --config $(CONFIG)
+	$(PYTHON) -m qlc.trim record --config $(CONFIG) --jobs $(JOBS)
+
+layout:
+	$(PYTHON_EXE) layout/qlc_core.py
 
 sizing:
 	$(PYTHON) -m qlc.sizing
 
 plots:
 	$(PYTHON) -m qlc.plots
+
+# ---------------------------------------------------------------- records
+# Sweeps too long for the sign-off run; each writes a generated table in doc/tables.
+records: bank-sweep mismatch iip3-levels crossings
+
+bank-sweep:
+	$(PYTHON) -m qlc.records bank --jobs $(JOBS)
+
+mismatch:
+	$(PYTHON) -m qlc.records mismatch --samples 100 --jobs $(JOBS)
+
+iip3-levels:
+	$(PYTHON) -m qlc.records iip3 --jobs $(JOBS)
+
+crossings:
+	$(PYTHON) -m qlc.trim record --config signoff/qlc_crossings.toml --jobs $(JOBS)
+	$(PYTHON) -m qlc.records crossings --jobs $(JOBS)

@@ -52,6 +52,14 @@ def window(table, start, stop):
 
 # ---------------------------------------------------------------- figures
 
+def tone_emf(level):
+    """The tone EMF that the deck wrote, which must be one positive value."""
+    emf = float(np.mean(level))
+    if emf <= 0.0 or np.ptp(level) > 1e-9 * emf:
+        raise ToneError("the tone level in the data is not one positive value")
+    return emf
+
+
 def available_dbm(emf_peak):
     """Available power of a source with EMF amplitude emf_peak behind SOURCE_OHMS."""
     return 10.0 * np.log10(emf_peak ** 2 / (8.0 * SOURCE_OHMS) / 1e-3)
@@ -85,17 +93,17 @@ def main(argv):
     parser.add_argument("--file")
     parser.add_argument("--start", type=float, required=True, help="window start, s")
     parser.add_argument("--stop", type=float, required=True, help="window end, s")
-    parser.add_argument("--emf", type=float, help="differential EMF of each tone, V peak")
     args = parser.parse_args(argv)
 
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", ""), f"{args.measure}.dat")
     try:
-        table = window(read_table(path, 4), args.start, args.stop)
+        # The iip3 deck writes each tone's differential EMF as a third vector.
+        table = window(read_table(path, 6 if args.measure == "iip3" else 4), args.start, args.stop)
         time, output, source = table[:, 0], table[:, 1], table[:, 3]
         if args.measure == "iip3":
-            if not args.emf or args.emf <= 0.0:
-                raise ToneError("iip3 needs --emf, the EMF of each tone")
-            pin = available_dbm(args.emf)
+            emf = tone_emf(table[:, 5])
+            print(f"tone_mv = {1e3 * emf:.4g}")
+            pin = available_dbm(emf)
             print(f"pin_dbm = {pin:.4g}")
             print(f"iip3_dbm = {iip3_dbm(time, output, pin):.4g}")
         else:

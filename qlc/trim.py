@@ -21,6 +21,7 @@ Q_HIGH    = 62.5
 BANK_MAX  = 31
 TAIL_MAX  = 15
 NO_RECORD = -1
+BANK_BAND = "1401 1.8g 3.2g"   # the whole bank's reach at every corner
 MARK      = "@@trim-step-done"
 NAMES     = ("fcode", "qcode", "qcode_high")
 
@@ -53,10 +54,10 @@ class Spice:
                 raise TrimError(f"ngspice: {line.strip()}")
         raise TrimError("ngspice ended during the search")
 
-    def sweep(self, fcode, qcode):
+    def sweep(self, fcode, qcode, band="801 2.0g 2.8g"):
         name = f"sweep_f{fcode}_q{qcode}.dat"
         self.command(f"alterparam fcode_run = {fcode}", f"alterparam qcode_run = {qcode}", "reset",
-                     "ac lin 801 2.0g 2.8g",
+                     f"ac lin {band}",
                      "let response = (v(outp) - v(outn)) / (v(inp) - v(inn))",
                      f"wrdata {name} response", "destroy all")
         return extract(*read_wrdata(self.folder / name))
@@ -153,6 +154,24 @@ def search():
     return 0
 
 
+def bank_sweep():
+    """f0 and Q at every bank code at tail code 0, for the bank's range and step."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    spice = Spice(deck(folder), folder)
+    try:
+        found = [spice.sweep(code, 0, BANK_BAND) for code in range(BANK_MAX + 1)]
+    finally:
+        spice.close()
+    with open(folder / "bank_sweep.txt", "w") as stream:
+        stream.writelines(f"{code} {resonance.f0_hz:.6e} {resonance.q:.5g}\n" for code, resonance in enumerate(found))
+    steps = [100 * (1 - found[code + 1].f0_hz / found[code].f0_hz) for code in range(BANK_MAX)]
+    print(f"f0_code0_ghz = {found[0].f0_hz / 1e9:.6g}")
+    print(f"f0_code31_ghz = {found[BANK_MAX].f0_hz / 1e9:.6g}")
+    print(f"step_min_pct = {min(steps):.4g}")
+    print(f"step_max_pct = {max(steps):.4g}")
+    return 0
+
+
 def deck(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = (f"* trim search at {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
@@ -218,7 +237,14 @@ def config_corners(config):
     return [(entry["name"], entry["params"]["corner_id"]) for entry in found]
 
 
-def record(config, netlist, jobs):
+def netlist_kind(config):
+    """Whether a configuration simulates the drawn core or the schematic netlists."""
+    text = (ROOT / config).read_text()
+    return "extracted core" if re.search(r"^layout\s*=", text, re.MULTILINE) else "schematic"
+
+
+def record(config, jobs):
+    netlist = netlist_kind(config)
     table, notes = read_record()
     out = ROOT / "build" / "work" / f"trim_{Path(config).stem}"
     run = subprocess.run(["signoff", "sim", config, "trim", "--samples", "0", "-j", str(jobs), "--out", str(out)],
@@ -278,15 +304,14 @@ def simple_table(rows):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.trim")
-    parser.add_argument("action", nargs="?", default="search", choices=["search", "record"])
+    parser.add_argument("action", nargs="?", default="search", choices=["search", "bank", "record"])
     parser.add_argument("--config", default="signoff/qlc_bandpass.toml")
-    parser.add_argument("--netlist", default="schematic", choices=["schematic", "extracted core"])
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     if args.action == "record":
-        record(args.config, args.netlist, args.jobs)
+        record(args.config, args.jobs)
         return 0
-    return search()
+    return bank_sweep() if args.action == "bank" else search()
 
 
 if __name__ == "__main__":

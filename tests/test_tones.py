@@ -67,13 +67,29 @@ def write(path, rows):
     path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
 
 
-def test_command_line(tmp_path):
+def run_iip3(path):
+    return subprocess.run([sys.executable, "-m", "qlc.tones", "iip3", "--file", str(path),
+                           "--start", "40e-9", "--stop", "99e-9"], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("emf, iip3", [(15.9e-3, "-15"), (2 * 15.9e-3, "-8.98")])
+def test_command_line_takes_the_level_from_the_data(tmp_path, emf, iip3):
+    # IM3 40 dB below the tones: -15 dBm at a -35 dBm input, 6 dB more at twice the EMF.
     signal = two_tone(0.02, 2e-4, 2e-4)
-    write(tmp_path / "iip3.dat", np.column_stack([TIME, signal, TIME, signal]))
-    run = subprocess.run([sys.executable, "-m", "qlc.tones", "iip3", "--file", str(tmp_path / "iip3.dat"),
-                          "--start", "40e-9", "--stop", "99e-9", "--emf", "15.9e-3"], capture_output=True, text=True)
-    assert run.returncode == 0
-    assert "iip3_dbm = -15" in run.stdout
+    write(tmp_path / "iip3.dat", np.column_stack([TIME, signal, TIME, signal, TIME, np.full(TIME.size, emf)]))
+    run = run_iip3(tmp_path / "iip3.dat")
+    assert run.returncode == 0, run.stderr
+    assert f"iip3_dbm = {iip3}" in run.stdout
+
+
+@pytest.mark.parametrize("level", [0.0, -15.9e-3, "ramp"])
+def test_command_line_fails_on_a_bad_level(tmp_path, level):
+    signal = two_tone(0.02, 2e-4, 2e-4)
+    values = np.linspace(1e-3, 2e-3, TIME.size) if level == "ramp" else np.full(TIME.size, level)
+    write(tmp_path / "iip3.dat", np.column_stack([TIME, signal, TIME, signal, TIME, values]))
+    run = run_iip3(tmp_path / "iip3.dat")
+    assert run.returncode != 0
+    assert "iip3_dbm" not in run.stdout
 
 
 @pytest.mark.parametrize("content", ["", "1 2 3\n", "1 2 x 4\n", "1 2 nan 4\n"])
