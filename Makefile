@@ -3,9 +3,11 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/qlc_bandpass.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  := python3
 SIGNOFF := signoff
 
+# The layout script needs klayout, which $PYTHON_EXE has where the machine sets it.
 PYTHON_EXE ?= python3
 JOBS    := 4
 
@@ -19,13 +21,14 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 # ---------------------------------------------------------------- checks
-check: test signoff pending
+# Every configuration in signoff/ is run whole, and make fails if any run fails.
+check: test layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -36,7 +39,7 @@ trim:
 	$(PYTHON) -m qlc.trim record --config $(CONFIG) --jobs $(JOBS)
 
 layout:
-	$(PYTHON_EXE) layout/qlc_core.py
+	$(PYTHON_EXE) layout/qlc_core.py --png doc/qlc_core_layout.png
 
 sizing:
 	$(PYTHON) -m qlc.sizing

@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------------------
 
 .include ../cells/qlc_inductor.spice
-.include ../cells/qlc_core.spice
 .include ../cells/qlc_filter.spice
 
 * ---------------------------------------------------------------- supply

@@ -112,8 +112,4 @@ xunit_4_13  tankp  tankn  on4  off4  vdd  vss  qlc_cap_unit
 xunit_4_14  tankp  tankn  on4  off4  vdd  vss  qlc_cap_unit
 xunit_4_15  tankp  tankn  on4  off4  vdd  vss  qlc_cap_unit
 
-* wire loads
-c_wire_p    tankp  vss  5f    $ estimated wire load
-c_wire_n    tankn  vss  5f    $ estimated wire load
-
 .ends qlc_cap_bank

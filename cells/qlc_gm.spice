@@ -22,10 +22,4 @@ xm_sp    cas_p  nbias   vss    vss  sky130_fd_pr__nfet_01v8  w=192  l=1    nf=24
 xm_cn    src_n  ncas    cas_n  vss  sky130_fd_pr__nfet_01v8  w=96   l=0.5  nf=24  ad=13.9  as=15.1  pd=103  ps=112
 xm_sn    cas_n  nbias   vss    vss  sky130_fd_pr__nfet_01v8  w=192  l=1    nf=24  ad=27.8  as=30.2  pd=199  ps=216
 
-* ---------------------------------------------------------------- wiring
-c_wire_inp    inp    vss  5f     ; estimated wire load
-c_wire_inn    inn    vss  5f     ; estimated wire load
-c_wire_tankp  tankp  vss  4f     ; estimated wire load
-c_wire_tankn  tankn  vss  4f     ; estimated wire load
-
 .ends qlc_gm

@@ -10,9 +10,4 @@
 xm_p   tankp  tankn  tail  vss  sky130_fd_pr__nfet_01v8  w=18  l=0.25  nf=4  ad=2.61  as=3.915  pd=19.16  ps=28.74   ; gm/Id 19 at the typical code
 xm_n   tankn  tankp  tail  vss  sky130_fd_pr__nfet_01v8  w=18  l=0.25  nf=4  ad=2.61  as=3.915  pd=19.16  ps=28.74
 
-* ---------------------------------------------------------------- wiring
-c_wire_tankp  tankp  vss  3f     ; estimated wire load
-c_wire_tankn  tankn  vss  3f     ; estimated wire load
-c_wire_tail   tail   vss  5f     ; estimated wire load
-
 .ends qlc_negm

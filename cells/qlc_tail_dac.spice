@@ -42,7 +42,4 @@ xbit3_5   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
 xbit3_6   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
 xbit3_7   tail  qcode3  nbias  ncas  vss  qlc_tail_unit
 
-* ---------------------------------------------------------------- wiring
-c_wire_tail  tail  vss  10f    ; estimated wire load
-
 .ends qlc_tail_dac

@@ -107,27 +107,24 @@ def extract(freq, h):
 # ---------------------------------------------------------------- command line
 
 def main(argv):
-    if len(argv) > 1:
-        print("qextract: usage: python3 -m qlc.qextract [FILE]", file=sys.stderr)
-        return 2
-
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "ac.dat")
-    else:
+    """Figures of each sweep named as FILE[:LABEL], or of ac.dat in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not argv and not folder:
         print("qextract: no FILE given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    try:
-        result = extract(*read_wrdata(path))
-    except ExtractionError as error:
-        print(f"qextract: {error}", file=sys.stderr)
-        return 1
-
-    print(f"f0_ghz = {result.f0_hz / 1e9:.6g}")
-    print(f"q_enh = {result.q:.4g}")
-    print(f"gain_db = {result.gain_db:.4g}")
+    lines = []
+    for run in argv or ["ac.dat"]:
+        path, _, label = run.partition(":")
+        suffix = f"_{label}" if label else ""
+        try:
+            result = extract(*read_wrdata(os.path.join(folder or "", path)))
+        except ExtractionError as error:
+            print(f"qextract: {error}", file=sys.stderr)
+            return 1
+        lines += [f"f0{suffix}_ghz = {result.f0_hz / 1e9:.6g}", f"q_enh{suffix} = {result.q:.4g}",
+                  f"gain{suffix}_db = {result.gain_db:.4g}"]
+    print("\n".join(lines))
     return 0
 
 

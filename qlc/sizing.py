@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from qlc import trim
+from qlc.qextract import extract, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -61,6 +62,7 @@ SINK_UM_PER_A = 8.0 / 25e-6     # sink unit of the bias mirror, W = 8 um at L = 
 CASCODE_UM_PER_A = 4.0 / 25e-6  # cascode unit, W = 4 um at L = 0.5 um
 SINK_GRID     = 0.5         # um, 1/16 of the reference sink
 BANK_CENTRE   = 14          # centres the recorded codes of the corners
+EXTRACTED     = ROOT / "build" / "extracted" / "qlc_core.spice"
 
 
 @dataclass(frozen=True)
@@ -156,6 +158,15 @@ def on_grid(value, grid):
     return grid * round(value / grid)
 
 
+def mim_capacitance(side):
+    """A square cap_mim_m3_1 plate at nominal, the inverse of mim_side_um."""
+    return MIM_AREA_F * (side + MIM_EDGE_UM) ** 2
+
+
+def tank_from_f0(f0, lp):
+    return 1 / ((2 * math.pi * f0) ** 2 * lp)
+
+
 # ---------------------------------------------------------------- kit data
 
 def header(corner):
@@ -219,6 +230,20 @@ wrdata pair.dat {device}[gm] {device}[gds] {device}[cgg]
     return Curve(table[:, 0], table[:, 1], table[:, 3], table[:, 5])
 
 
+def admittance(source, name):
+    """Control lines that print the conductance and capacitance that a differential source drives at f0."""
+    return f""".control
+ac lin 1 {F0} {F0}
+let y = -i({source})
+let g_{name} = real(y)
+let c_{name} = imag(y) / (2 * pi * {F0})
+echo "g_{name} = $&g_{name}"
+echo "c_{name} = $&c_{name}"
+.endc
+.end
+"""
+
+
 def tank_loading(folder, corner, fcode):
     """Differential admittance that the filter's blocks put on the tank, with the pair's tail open."""
     cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in
@@ -239,16 +264,7 @@ xbufp  tankp  outp  nbias  ncas  vdd  0  qlc_buffer
 xbufn  tankn  outn  nbias  ncas  vdd  0  qlc_buffer
 c_load_p  outp  0  200f
 c_load_n  outn  0  200f
-.control
-ac lin 1 {F0} {F0}
-let y = -i(v_tank_p)
-let g_blocks = real(y)
-let c_blocks = imag(y) / (2 * pi * {F0})
-echo "g_blocks = $&g_blocks"
-echo "c_blocks = $&c_blocks"
-.endc
-.end
-"""
+""" + admittance("v_tank_p", "blocks")
     return ngspice(deck, folder, f"loading_{corner.name}")
 
 
@@ -260,17 +276,34 @@ v_p   tankp  vdd  dc 0  ac  0.5
 v_n   tankn  vdd  dc 0  ac -0.5
 i_tail  tail  0  {tail}
 xnegm  tankp  tankn  tail  0  qlc_negm
+""" + admittance("v_p", "pair")
+    return ngspice(deck, folder, "pair_admittance")
+
+
+def drawn_f0(folder, fcode, qcode):
+    """f0 of the whole filter with the drawn core at typical, from its extraction."""
+    cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in ("qlc_bias", "qlc_buffer"))
+    deck = header(TYPICAL) + f""".param vdd = {TYPICAL.vdd}
+.param fcode_rec = {fcode}
+.param qcode_rec = {qcode}
+.include {EXTRACTED}
+{cells}.include {ROOT / 'benches' / 'fixture.spice'}
+v_src_p  src_p  0  dc 0  ac  0.5
+v_src_n  src_n  0  dc 0  ac -0.5
 .control
-ac lin 1 {F0} {F0}
-let y = -i(v_p)
-let g_pair = real(y)
-let c_pair = imag(y) / (2 * pi * {F0})
-echo "g_pair = $&g_pair"
-echo "c_pair = $&c_pair"
+ac lin 801 2.0g 2.8g
+let response = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata drawn.dat response
 .endc
 .end
 """
-    return ngspice(deck, folder, "pair_admittance")
+    ngspice(deck, folder, "drawn")
+    return extract(*read_wrdata(Path(folder) / "drawn.dat")).f0_hz
+
+
+def drawn_plate_side():
+    text = (ROOT / "cells" / "qlc_core.spice").read_text()
+    return float(re.search(r"^xc_pc_p\s.*\bw=([\d.]+)", text, re.MULTILINE)[1])
 
 
 def input_gm(folder):
@@ -399,8 +432,21 @@ def size(folder):
                ("-Gm0 of the pair at that tail, (gm - gds)/2", -pair_gm0(*curve.at(tail_typical / 2)[:2]) * 1e3, "mS"),
                ("pair capacitance, differential", pair["c_pair"] * 1e15, "fF")]
     cpar = inductor.cp + typical.c_blocks + pair["c_pair"]
+    report += [(f"Cpar at bank code {BANK_CENTRE}, schematic", cpar * 1e15, "fF"),
+               ("C_PC, schematic", c_pc(inductor.lp, cpar) * 1e15, "fF")]
+
+    # The drawn core adds its wiring to Cpar, so C_PC is set again from the f0 of
+    # the filter with the extracted core, at the same bank code and the typical tail.
+    if not EXTRACTED.exists():
+        raise RuntimeError(f"{EXTRACTED} is missing: run make layout and signoff extract first")
+    side = drawn_plate_side()
+    qcode = round(tail_typical / unit_drawn) - BASE_UNITS
+    f0 = drawn_f0(folder, BANK_CENTRE, qcode)
+    cpar = tank_from_f0(f0, inductor.lp) - 2 * mim_capacitance(side)
     fixed = c_pc(inductor.lp, cpar)
-    report += [(f"Cpar at bank code {BANK_CENTRE}", cpar * 1e15, "fF"), ("C_PC", fixed * 1e15, "fF"),
+    report += [(f"f0 of the drawn core at bank code {BANK_CENTRE}, tail code {qcode}", f0 / 1e9, "GHz"),
+               ("C_PC plate side drawn", side, "um"),
+               (f"Cpar at bank code {BANK_CENTRE}, drawn core", cpar * 1e15, "fF"), ("C_PC", fixed * 1e15, "fF"),
                ("C_PC plate side, two plates", mim_side_um(fixed / 2), "um")]
     return report
 

@@ -221,6 +221,26 @@ def test_bad_sweep_cli(tmp_path, rows):
     assert len(run.stderr.strip().splitlines()) == 1
 
 
+def test_cli_labels_each_sweep(tmp_path):
+    wide = np.arange(1.8e9, 3.2e9 + 1.0, 1e6)
+    write_wrdata(tmp_path / "low.dat", wide, parallel_rlc(wide))
+    write_wrdata(tmp_path / "high.dat", wide, pole_pair(wide, 2.9e9, 25.0, right_half_plane=False))
+    run = run_cli("low.dat:code31", "high.dat:code0", signoff_dir=tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = cli_values(run.stdout)
+    assert list(values) == ["f0_code31_ghz", "q_enh_code31", "gain_code31_db", "f0_code0_ghz", "q_enh_code0",
+                            "gain_code0_db"]
+    assert values["f0_code31_ghz"] == printed(F0_TANK / 1e9, 6)
+    assert values["f0_code0_ghz"] == pytest.approx(2.9, abs=1e-4)
+
+
+def test_cli_fails_if_any_sweep_fails(tmp_path):
+    write_wrdata(tmp_path / "good.dat", GRID, parallel_rlc(GRID))
+    run = run_cli("good.dat:a", "missing.dat:b", signoff_dir=tmp_path)
+    assert run.returncode != 0
+    assert "f0_a_ghz" not in run.stdout
+
+
 def test_cli_without_file():
     run = run_cli()
     assert run.returncode != 0

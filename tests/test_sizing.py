@@ -121,3 +121,14 @@ def test_unit_range_needs_both_ends():
     assert low < unit < high
     with pytest.raises(RuntimeError):
         sizing.unit_range(20e-6, 400e-6)
+
+
+def test_mim_capacitance_inverts_the_plate_side():
+    assert sizing.mim_side_um(sizing.mim_capacitance(10.96)) == pytest.approx(10.96, rel=1e-12)
+    assert sizing.mim_capacitance(10.0) == pytest.approx(2.0e-15 * 10.15 ** 2)
+
+
+def test_tank_from_f0_is_the_resonant_capacitance():
+    lp = sizing.inductor_parallel().lp
+    assert sizing.tank_from_f0(sizing.F0, lp) == pytest.approx(sizing.tank_capacitance(lp), rel=1e-12)
+    assert sizing.tank_from_f0(0.98 * sizing.F0, lp) == pytest.approx(sizing.tank_capacitance(lp) / 0.98 ** 2)
