@@ -58,21 +58,22 @@ ff_cold die, which records code 26, loses 56 uS at code 31.
 6 Tail DAC out of headroom at ss_hot
 ====================================
 
-At ss_hot the pair needs 1.22 V of Vgs at the top code, so the tail node
-falls to 0.40 V and the DAC cascode leaves saturation. Q then rises only from
-31.8 at code 13 to 33.6 at code 15, where the plan expected Q above 40. The
-row Q_enh is met with code 13, so the design was left as it is for the first
-cut. Widening the pair would lower its Vgs but steepen the steps at the cold
-corners (note 7). The issue stays open for the corner work.
+At ss_hot the first pair (W = 5 um, L = 0.25 um) needed 1.22 V of Vgs at the
+top code, so the tail node fell to 0.40 V and the DAC cascode left
+saturation. Q rose only from 31.8 at code 13 to 33.6 at code 15. The pair was
+moved into moderate inversion (note 9) and the top current cut to 0.25 mA.
+At ss_hot and code 15 its Vgs is now 0.90 V and the tail sits at 0.72 V,
+where the DAC's cascode and sink keep 0.16 V and 0.12 V above their
+saturation voltages (operating point of the schematic, ac bench deck).
 
 7 Coarse Q steps at the cold corners
 ====================================
 
-At ss_cold and ff_cold tail code 0 already gives Q of 31.0 and 28.4, against
-the plan's aim of below 25 at ff_cold, and each code adds about 30%. The
-trim still lands inside 25 to 40 and the next code rings down, so the rows
-hold. A lower base current would move code 0 down, at the cost of range at
-ss_hot. The issue stays open for the corner work.
+With the first pair, tail code 0 gave Q of 31.0 at ss_cold and 28.4 at
+ff_cold, and each code added about 30%, so a shift from extraction or a
+stronger die could not be trimmed out. The re-centred trim of note 9 gives at
+most Q = 24.4 at code 0 and a largest step of 23% at every corner and
+crossing.
 
 8 Simulator hazards
 ===================
@@ -86,3 +87,121 @@ runs. The bank switches are separate single-finger lines.
 A ``.param`` is not visible to the ngspice control language, so the ring and
 high-Q benches carry the code they switch to on a dummy voltage source and
 read it back before ``alterparam``.
+
+A ternary ``.param`` expression is evaluated in every branch, so a name that
+is undefined in a branch not taken still stops the run. A corner with no
+recorded trim code therefore gets the code -1, and a guard source in
+``trim/codes.spice`` divides by zero on it, which stops that corner's run and
+no other.
+
+9 Trim range too narrow for the crossings
+=========================================
+
+The plan sized the pair for gm/Id of about 14.6 (W = 9.25 um, L = 0.25 um).
+Swept with an ideal tail current on the schematic, that pair needs 41 uA for
+Q = 26 at ss, 1.98 V, -40 C with high passives, and 380 uA for Q = 38 at ss,
+85 C with low passives, a ratio of 9.3. A 4-bit DAC then needs a base of
+about 1.6 units, and the step near the target reaches 28 to 30% at the cold
+crossings. A wider pair raises gm/Id at the cold end less than at the hot
+end, because gm/Id cannot pass its weak-inversion value, and the ratio falls.
+The pair became W = 18 um (gm/Id 18.5 at the typical code), the DAC 17 units
+of 15.6 uA with two always on, and the range at every corner and crossing is
+now Q of 24.4 or less at code 0, 45 or more (or unstable) at code 15, and
+23% at most a step. Width beyond 18 um gave less than 2% more range. The
+IIP3 at Q = 31.6 moved by less than 1.5 dB between the two widths.
+
+10 DAC units below their ratio
+==============================
+
+At tt the DAC gives 117 uA at code 6 against 125 uA nominal, 6% low. The
+unit sink (W = 5 um) falls in another model bin than the 8 um reference of
+``qlc_bias``. The units match each other, which is what the trim needs, and
+the range above was measured with the real DAC, so the ratio was left as it
+is.
+
+11 Pair capacitance taken from cgg
+==================================
+
+The sizing script first counted the cross-coupled pair as cgg/2 of one
+device, 11 fF. The floating Cgd sits across the whole tank swing and the
+drain junctions add to it, and an AC run of the pair gives 28.5 fF. C_PC came
+out 17 fF large, which put the typical bank code at 12 instead of 14. The
+script now takes the pair's capacitance and conductance from an AC run of the
+``qlc_negm`` cell, and its conductance agrees with (gm - gds)/2 to 0.5%.
+
+12 Ring-down read from peaks
+============================
+
+Half the peak-to-peak swing in a window depends on where the crests fall,
+and between the two windows that phase changes by 0.42 of a period, which
+moves the decay by up to 0.8 dB at Q = 33. The ring post script takes the
+RMS about the mean over each 4 ns window instead, which leaves about 1/(2Q)
+of the power, 0.07 dB at Q = 33. The late swing is still read as half the
+peak-to-peak, so that a clipped limit cycle shows its full size.
+
+13 Primitive faults found in the block layouts
+==============================================
+
+Two of the layout script's own device primitives passed DRC in their first
+test cell and failed in the blocks. ``tap()`` left only 0.06 um of tap past
+its end licons, which Magic's licon.7 rule rejects on a narrow strip, where it
+asks 0.12 um in one direction. ``mim()`` placed its via3 array 0.14 um inside
+the capm while met4 stops 0.10 um inside it, so the outer vias had 0.06 um of
+met4 where 0.065 um is the minimum. The 5 um test plate had passed only
+because its vias happened to fit. Both primitives were corrected at the
+source. Neighbouring devices also left their implants closer than the
+0.38 um nsdm and psdm spacing, which only KLayout's deck reports, so every
+block draws one implant over each row of devices.
+
+14 MIM corners and the tank lines
+=================================
+
+Magic rejects met3 within 1.34 um of a capm (capm.11) unless it is part of the
+plate's own surround. The bank passes because its tank lines are exactly as
+wide as the plates' surround. The C_PC plates first overlapped the tank line
+by 0.27 um, which left a notch in the line's edge above the capm, and a
+narrow tank stub to the input stage came within 1.0 um of a plate corner. Each
+C_PC plate now meets its tank line edge to edge, and the input stage sits
+4 um above the plates.
+
+15 Tank wiring of the drawn core
+================================
+
+With the core drawn, f0 at the typical codes fell from 2.446 GHz on the
+schematic to 2.354 GHz, 3.6% low, which is about 67 fF of differential
+capacitance. The extraction puts 32 fF directly between the tank nodes
+(mostly the C_PC plates' fringe, which Magic extracts beside the MIM device),
+30 fF from each tank node to the substrate, 17 fF to the input pair's sources
+and 1.3 fF from each bank plate to its own far plate. The schematic wire
+loads had allowed 10 to 14 fF a side. The sizing script now sets C_PC from
+the f0 of the filter with the extracted core at bank code 14 and the typical
+tail code, and C_PC came down from 551 fF (11.59 um plates) to 472 fF
+(10.71 um plates). The recorded bank codes are then 14 at tt, 5 at the ss
+corners and 26 at ff_cold, as on the schematic.
+
+16 Planted faults on a drawn core
+=================================
+
+Once the core is simulated from its extraction, a patch to a core block's
+netlist alone changes only what LVS compares. The first filter's two circuit
+faults were caught no more: the DAC fault no longer moved ring_next, and the
+bank fault (bit 4's driver fed from fcode3) could only have failed the
+extraction's match. Each circuit fault is now one slip made in the netlist
+and the layout script alike, so LVS still matches and only the benches can
+catch it. The DAC's bit-3 units are marked as bit 0 in both views. The bank
+fault could not be carried into the drawing as one slip, because the code
+track of bit 3 does not reach bit 4's driver, so it was replaced by C_PC
+drawn and netlisted at the plate side that the sizing output lists for the
+schematic alone (11.65 um), which moves f0 by about 5%.
+
+17 IIP3 moves with the test level
+=================================
+
+With the pair in moderate inversion the third-order slope no longer holds
+over the whole range of levels. On the extracted core the IIP3 is -22.2 dBm
+at tt and -22.3 dBm at ff_cold with -45 dBm tones, -20.0 and -19.6 dBm at the
+specification's -35 dBm, and -13.2 and -11.9 dBm at -25 dBm
+(``doc/tables/iip3_levels.rst``). The IM3 products grow more slowly than the
+cube of the input above about -40 dBm, so the figure at -35 dBm reads about
+2 dB better than the small-signal one. Both meet the -25 dBm row, the
+small-signal one by 2.7 dB, which is less than the plan's aim of -20 dBm.

@@ -6,7 +6,9 @@ Design review
 ==========
 
 The plan was reviewed before any circuit work by readers who saw only the
-specification, the plan and the locked limits. Each finding below names the
+specification, the plan and the locked limits, and again after the first
+filter, with its measurements, by a reader who had no part in it (findings
+R12 to R20). Each finding below names the
 failing case they worked through, its severity, the fix taken into the plan
 and the test or run that covers it. A finding whose test comes with a later
 part stands on the pending list (``signoff/pending``) until that part lands.
@@ -27,8 +29,10 @@ part stands on the pending list (``signoff/pending``) until that part lands.
      - blocker
      - Once drawn, ``qlc_core`` becomes the listed cell with its layout key,
        its four blocks leave the list and the decks stop including it.
-     - Not yet covered. The core is not drawn (pending ``core_layout``).
-       Until then every row says "on the schematic".
+     - ``qlc_core`` is the listed cell of ``signoff/qlc_bandpass.toml``
+       with its layout key, and the run's netlists hold Magic's extraction of
+       it (about 1300 wiring capacitors). ``trim/codes.spice`` is recorded on
+       the same extraction and the trim rows repeat the search on it.
    * - R2
      - A bench probing a device by name (``@m...[gm]``) breaks on the flat
        extracted netlist, so the model row could not run.
@@ -52,16 +56,18 @@ part stands on the pending list (``signoff/pending``) until that part lands.
      - major
      - 24 fF plates, LSB about 10 fF at typical, and a row that keeps the
        recorded bank code between 3 and 28.
-     - Row ``trim_bank_code`` in CI at every corner (codes 5 to 26 recorded).
-       The sweep of all 32 codes at ss_cold and ff_cold is pending
-       (``bank_sweep_corners``), as are the crossing runs.
+     - Row ``trim_bank_code`` at every corner and ``crossing_bank_code`` at
+       every crossing (codes 5 to 26 recorded on the extracted core), and the
+       recorded sweep of all 32 codes at ss_cold and ff_cold
+       (``make bank-sweep``, ``doc/tables/bank_sweep.rst``).
    * - R5
      - At ss_hot the top code and the gain fell short.
      - major
      - DAC span 0.08 to 0.80 mA, gm_eff 3.5 mS, gain aimed at 10 dB at
        typical.
-     - Row ``gain`` at ss_hot. The recorded Q sweep against tail code at
-       ss_hot is pending (``q_sweep_ss_hot``).
+     - Row ``gain`` at ss_hot, and Q against every tail code at every corner
+       and crossing, recorded by ``make trim`` and ``make crossings``
+       (``doc/tables/q_tail_code_*.rst``).
    * - R6
      - A 0.3 V kick and Gear integration could read an oscillating tank as
        ringing down.
@@ -91,19 +97,85 @@ part stands on the pending list (``signoff/pending``) until that part lands.
      - The mismatch budget used a sensitivity of 1.5 instead of 1.75 to 2.0.
      - minor
      - 1.5% sigma in Gm0, at most 2.3% in the tail current.
-     - Row ``q_sigma`` (20 samples). The longer recorded mismatch run is
-       pending (``mismatch_long``).
+     - Row ``q_sigma`` (20 samples), and the recorded run of 100 fixed-seed
+       samples at tt (``make mismatch``, ``doc/tables/mismatch_tt.rst``).
    * - R10
      - The IIP3 was budgeted at typical, where ff_cold is worse.
      - minor
      - Budgeted at ff_cold.
-     - Row ``iip3`` at every corner. The recorded sweep over input level is
-       pending (``iip3_level_sweep``).
+     - Row ``iip3`` at every corner, and the recorded sweep over input level at
+       tt and ff_cold (``make iip3-levels``, ``doc/tables/iip3_levels.rst``).
    * - R11
      - Codes recorded on the schematic were not tied to the netlist being
        judged.
      - minor
      - The CI search must equal the record, and ``make trim`` runs again on
        the extracted core.
-     - Row ``trim_match`` at every corner. The record on the extracted core
-       comes with the layout (pending ``core_layout``).
+     - Row ``trim_match`` at every corner, on the extracted core that the
+       codes were recorded on.
+   * - R12
+     - Q at tail code 0 was 28.4 to 32.0 at the cold corners and code 15
+       reached only 32.6 to 33.4 at the hot ones, so a 20% shift from
+       extraction or a stronger die could not be trimmed out.
+     - major
+     - The trim is re-centred: code 0 at most Q = 26, code 15 at least 38 or
+       unstable, at most 30% a code near the chosen one.
+     - Rows ``trim_range_low``, ``trim_range_high`` and ``trim_step`` at the
+       four corners, and their twins in ``signoff/qlc_crossings.toml`` at the
+       six crossings.
+   * - R13
+     - With -2 mS added across the tank, a limit cycle clipped by the buffer
+       read as +1.19 dB of decay on the outputs.
+     - major
+     - The envelope is read on the tank nodes by ``qlc/ringdown.py``, and the
+       late-window swing must stay below the kick's 20 mV.
+     - Rows ``ring_late_code`` and ``ring_late_next``, and
+       ``tests/test_ringdown.py`` (a decaying tone of known Q, a growing
+       tone, and a clipped tone of constant swing that fails the bound).
+   * - R14
+     - A base of 3.5 units cannot reach Q = 25 at ss_cold and 40 at ss_hot,
+       because gm/Id falls with current as well as temperature.
+     - major
+     - The range is set for Q 26 to 38 from the two end corners. The pair
+       moved to W = 18 um, the DAC to two base units and 15 of 15.6 uA
+       (design notes 9 and 10).
+     - The trim range rows above. ``tests/test_sizing.py`` checks the unit
+       range relation and that the netlists carry the sized pair and DAC.
+   * - R15
+     - A pair in moderate inversion has about 5 times the third-order
+       coefficient at equal Gm0, costing up to 12 dB of IIP3.
+     - major
+     - The IIP3 is budgeted at every corner, with an aim of -20 dBm.
+     - Row ``iip3`` at every corner, and the recorded sweep over input level
+       at tt and ff_cold (``make iip3-levels``).
+   * - R16
+     - "At least 38 or unstable" cannot be one row on a signed Q.
+     - minor
+     - The trim bench prints 1/Q, held between -1 and 1/38.
+     - Row ``trim_range_high``, and ``tests/test_trim.py`` (1/Q negative for
+       an unstable tank, a failed extraction refused).
+   * - R17
+     - A crossing with no record got the typical codes and failed from
+       recording alone.
+     - minor
+     - Each crossing has its own corner_id and recorded codes, and a corner
+       with no record stops its run.
+     - ``make crossings``, and ``tests/test_trim.py`` (a corner with no record
+       gets -1 and the guard).
+   * - R18
+     - The core's corners were not locked.
+     - minor
+     - ``signoff/qlc_core.limits.toml`` is locked with the four corners.
+     - The lock check of every sign-off run.
+   * - R19
+     - The sizing script checked a chosen pair instead of sizing it.
+     - minor
+     - It returns the pair's width for gm/Id = 18.5 and the DAC's base and
+       unit from the range relations.
+     - ``tests/test_sizing.py`` compares the netlists with
+       ``cells/qlc_sizing.txt``.
+   * - R20
+     - The bank search at tail code 0 left ss_hot 0.43% low.
+     - minor
+     - A second bank pass at the chosen tail code, then the tail code again.
+     - The trim bench prints ``f0_error_pct`` at every corner.

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,10 +11,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from qlc.qextract import ExtractionError, extract, read_wrdata
+from qlc import trim
+from qlc.qextract import read_wrdata
 
 ROOT    = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")     # corner_id 0 to 3
+NETLIST = trim.netlist_kind("signoff/qlc_bandpass.toml")
 
 
 def finish(figure, axis, xlabel, ylabel, title, path):
@@ -36,32 +37,19 @@ def response(run, output):
     axis.axvspan(2.442 * 0.99, 2.442 * 1.01, color="0.9")
     axis.set_xlim(2.2, 2.7)
     finish(figure, axis, "frequency (GHz)", "gain, input pins to outputs (dB)",
-           "Trimmed response, schematic, make check run", output / "response.png")
+           f"Trimmed response, {NETLIST}, make check run", output / "response.png")
 
 
 def tail_sweep(run, output):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for corner in CORNERS:
-        points = []
-        for path in (run / "trim" / corner).glob("sweep_f*_q*.dat"):
-            fcode, qcode = map(int, re.findall(r"\d+", path.stem))
-            points.append((fcode, qcode, path))
-        bank = max({fcode for fcode, _, _ in points}, key=lambda code: sum(f == code for f, _, _ in points))
-        codes, q = [], []
-        for fcode, qcode, path in sorted(points, key=lambda point: point[1]):
-            if fcode != bank:
-                continue
-            try:
-                value = extract(*read_wrdata(path)).q
-            except ExtractionError:
-                continue
-            if value > 0:
-                codes.append(qcode)
-                q.append(value)
-        axis.plot(codes, q, "o-", label=f"{corner}, bank code {bank}")
+    for corner_id, corner in enumerate(CORNERS):
+        bank = trim.recorded(corner_id)["fcode"]
+        q = trim.tail_q(run / "trim" / corner, bank)
+        codes = [code for code, value in enumerate(q) if value is not None and value > 0]
+        axis.plot(codes, [q[code] for code in codes], "o-", label=f"{corner}, bank code {bank}")
     axis.axhspan(25, 40, color="0.9")
     axis.set_ylim(0, 80)
-    finish(figure, axis, "tail code", "Q_enh", "Q against tail code, schematic, trim bench",
+    finish(figure, axis, "tail code", "Q_enh", f"Q against tail code, {NETLIST}, trim bench",
            output / "q_tail_code.png")
 
 

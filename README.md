@@ -5,7 +5,9 @@ SKY130 radio, placed between the LNA and the mixer. It is hard IP centred at
 2.442 GHz. A centre-tapped 5 nH inductor with Q0 = 15 sets the tank loss, a
 cross-coupled NMOS pair cancels part of it, and two static trim codes set
 the enhanced Q to about 30 and f0 to within 1% at every corner. The whole
-filter takes 5.4 mW at 1.8 V.
+filter takes 5.1 mW at 1.8 V. The core (input transconductor, pair, tail DAC,
+bank and C_PC) is drawn by a klayout.db script and every figure below comes
+from its extracted netlist.
 
 The sizes follow the parallel-form procedure of *A Q-Enhanced LC Bandpass
 Filter Using CAIRO+* (Belfort, Beilleau, Aboushady, Louërat and Catunda,
@@ -13,6 +15,9 @@ IEEE, 2009), Section II. The inductor's pi-model is turned into its parallel
 equivalent, the pair is sized for its net conductance Gm0 = Gm - Gds, and the
 fixed capacitor is C_PC = 1/(w0² Lp) - Cpar. `qlc/sizing.py` carries out
 these steps with the kit's device models and writes `cells/qlc_sizing.txt`.
+It sizes the pair for gm/Id = 18.5 at the typical code and the tail DAC from
+the two ends of the corner ranges, and it sets C_PC from the f0 of the filter
+with the extracted core, so that the drawn wiring is part of Cpar.
 
 ## 1 Block diagram
 
@@ -38,34 +43,67 @@ these steps with the kit's device models and writes `cells/qlc_sizing.txt`.
 
 ## 2 Results
 
-The table gives every row of the specification with the value of the last
+The table gives every row of the specification with the figures of the last
 `make check` run (`signoff run signoff/qlc_bandpass.toml`, verdict SIGNOFF
-OPEN). Every figure comes from the schematic netlists of the six blocks in
-ngspice at the trim codes recorded in `trim/codes.spice`. No figure yet comes
-from an extracted layout, because the core is not drawn, and none comes from
-the model, which is not built.
+OPEN). Every figure comes from the extracted netlist of the drawn core, with
+the bias block and the two buffers as schematics, in ngspice at the trim codes
+recorded in `trim/codes.spice` on the same extraction. The sign-off command
+labels such a mixed run "on the schematic", and its log names `qlc_core` as
+extracted by Magic. No figure comes from the model, which is not built.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| f0 (GHz) | 2.4176 to 2.4664 | 2.4377 | 2.4346 | 2.4316 | 2.4424 | met, schematic |
-| Q_enh | 25 to 40 | 33.2 | 31.0 | 31.8 | 28.4 | met, schematic |
-| Gain at f0 (dB) | at least 6 | 10.76 | 10.13 | 9.14 | 11.04 | met, schematic |
-| Ring-down at the recorded code (dB) | at least 1 | 20.2 | 21.5 | 21.2 | 23.5 | met, schematic |
-| Ring-down at the next code (dB) | at least 1 | 18.3 | 16.3 | 20.7 | 17.7 | met, schematic |
-| IIP3 (dBm) | at least -25 | -13.3 | -16.3 | -7.3 | -17.3 | met, schematic |
-| Rejection at 2.142 GHz (dB), function | at least 14 | 18.5 | 17.7 | 17.7 | 17.4 | met, schematic |
-| Q_enh sigma/mean, 20 mismatch samples | at most 0.05 | 0.0073 | | | | met, schematic |
-| Power (mW) | at most 7.2 | 5.42 | | | | met, schematic |
+| f0 (GHz) | 2.4176 to 2.4664 | 2.4415 | 2.4479 | 2.4448 | 2.4387 | met, extracted |
+| Q_enh | 25 to 40 | 33.5 | 33.6 | 31.0 | 29.2 | met, extracted |
+| Gain at f0 (dB) | at least 6 | 10.74 | 10.80 | 8.95 | 11.13 | met, extracted |
+| Ring-down at the recorded code (dB) | at least 1 | 20.1 | 20.1 | 21.7 | 23.0 | met, extracted |
+| Ring-down at the next code (dB) | at least 1 | 17.5 | 16.6 | 19.7 | 19.3 | met, extracted |
+| IIP3 at -35 dBm a tone (dBm) | at least -25 | -20.0 | -19.3 | -18.0 | -19.6 | met, extracted |
+| Rejection at 2.142 GHz (dB), function | at least 14 | 18.6 | 18.7 | 18.1 | 17.4 | met, extracted |
+| Q_enh sigma/mean, 20 mismatch samples | at most 0.05 | 0.0126 | | | | met, extracted |
+| Power (mW) | at most 7.2 | 5.14 | | | | met, extracted |
 | Model Q_enh error (%) | at most 15 | | | | | pending, no model yet |
-| Noise figure (dB), stretch | at most 12 | 14.6 | 14.6 | 15.5 | 13.2 | missed, schematic |
-| High Q_enh, stretch | 55 to 70 | 64.5 | | | | met, schematic |
-| High-Q ring-down (dB), stretch | at least 1 | 10.5 | | | | met, schematic |
+| Noise figure (dB), stretch | at most 12 | 14.7 | 14.6 | 15.5 | 13.4 | missed, extracted |
+| High Q_enh, stretch | 55 to 70 | 65.7 | | | | met, extracted |
+| High-Q ring-down (dB), stretch | at least 1 | 10.4 | | | | met, extracted |
 
-The project adds rows of its own. Two hold the trim bench, which repeats the
-code search on the netlist being judged. The search gave the recorded codes
-at all four corners, and the bank codes were 14, 5, 5 and 26, inside the
-allowed 3 to 28. A third keeps the ring bench's kick at or below 20 mV on
-the tank, so that the pair stays linear. It was 8.5, 8.5, 7.6 and 9.8 mV.
+The project adds rows of its own, all met in the same run. The trim bench
+repeats the code search on the extracted netlist and gave the recorded codes
+at every corner, with bank codes 14, 5, 5 and 26 (allowed 3 to 28). Its range
+rows hold Q at tail code 0 at most 26 (1/Q at least 0.0413, Q = 24.2 at
+ss_cold) and code 15 at Q = 38 or more, or unstable (1/Q at most 0.0157, Q =
+63.9 at ss_hot), with the largest step from the recorded code 21.5% (ss_cold)
+against 30%. The ring bench reads the tank nodes. Its kick stays at or below
+20 mV (7.7 to 9.6 mV) and the tank swing in the late window at most 20 mV
+(0.30 to 0.72 mV). Over 20 mismatch samples at ff_cold every sample rings
+down at the recorded code (22.7 dB or more) and at the next code (18.9 dB or
+more, late swing at most 0.58 mV).
+
+The drawn core has its own configuration, `signoff/qlc_core.toml`, in which
+it passes the kit's KLayout DRC deck and Magic's DRC with zero errors, LVS
+against `cells/qlc_core.spice`, and the bank's reach (verdict SIGNOFF PASS).
+At tail code 0, f0 at bank code 0 is 2.538 GHz or more and at code 31
+2.386 GHz or less at every corner, outside the 2.4176 to 2.4664 GHz window at
+both ends. The core measures about 59 by 254 um (14977 um2).
+
+The crossings of the corner ranges (ss at 1.98 V and -40 C, ff at 1.62 V and
+85 C, and ss devices with low passives and ff devices with high passives at
+-40 C and 85 C) run in `signoff/qlc_crossings.toml` at their own recorded
+codes, and every row there is met on the extracted core: Q from 30.0 to 33.9,
+gain at least 8.8 dB, f0 within 0.24%, the trim range and ring-down rows, and
+power at most 5.7 mW (`doc/tables/crossings.rst`, `make crossings`).
+
+The sweeps too long for the sign-off run were recorded on the same extracted
+core with `make records`. Over 100 mismatch samples at tt, Q_enh has a
+sigma/mean of 1.6% (`doc/tables/mismatch_tt.rst`). The IIP3 with -45 dBm
+tones is -22.2 dBm at tt and -22.3 dBm at ff_cold, 2.7 dB inside the row, and
+it reads about 2 dB better at the row's -35 dBm, because the third-order
+slope does not hold above about -40 dBm (`doc/tables/iip3_levels.rst`). At
+tail code 0 the bank spans 2.54 to 2.11 GHz at ss_cold and 2.80 to 2.39 GHz
+at ff_cold, 0.44 to 0.73% a code (`doc/tables/bank_sweep.rst`). Q against
+every tail code at every corner and crossing is in
+`doc/tables/q_tail_code_qlc_bandpass.rst` and
+`doc/tables/q_tail_code_qlc_crossings.rst`.
 
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
@@ -90,32 +128,62 @@ Two commands do everything on a fresh machine:
 
 ```
 make sim      # the whole filter at typical: f0, Q_enh, gain and power
-make check    # pytest, then the whole sign-off run
+make check    # pytest, the layout, then every sign-off configuration
 ```
 
-`make trim` searches the codes again at every corner and rewrites
-`trim/codes.spice`, `make sizing` reruns the sizing script, and `make plots`
-redraws the figures in `doc/` from the last sign-off run.
+`make layout` draws the core into `build/gds/qlc_core.gds` and
+`doc/qlc_core_layout.png`. `make trim` searches the codes again at the four
+corners and rewrites `trim/codes.spice`, and `make crossings` does the same at
+the six crossings and runs their benches. `make sizing` reruns the sizing
+script, which needs the extraction of the drawn core (`signoff extract
+signoff/qlc_bandpass.toml qlc_core`). `make records` reruns the sweeps that
+are too long for the sign-off run (the bank at the cold corners, 100
+mismatch samples, the IIP3 over input level and the crossings), each into a
+generated table in `doc/tables/`, and `make plots` redraws the figures in
+`doc/` from the last sign-off run.
 
 The project needs the sign-off command `signoff`, which is part of the
 machine image and holds every figure to the specification. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. ngspice 45 with the
-SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and
-matplotlib for `make plots` are also needed. `.ci/run` installs the Python
-packages and any missing Debian package, then calls `make check`.
+the verdict, and only SIGNOFF PASS is signed off. ngspice 45 with the SKY130
+kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest, matplotlib and the
+klayout module are also needed. `.ci/run` installs the Python packages and
+any missing Debian package, then calls `make check`.
 
-## 5 Files
+## 5 Layout
+
+The core measures about 59 by 254 um. Its drawing script,
+`layout/qlc_core.py`, draws every device from kit layers and places and wires
+each block by explicit coordinates. The two tank nodes run as a symmetric
+pair of lines, tankp left of the centre line and tankn right of it, from the
+bottom edge (where the inductor and the buffers connect) on met4 over the
+pair and DAC, and on met3 through the bank, which uses them as its plates'
+bottom plates, up to the input transconductor at the top.
+
+| Block | Matching |
+|---|---|
+| cross-coupled pair | common-centroid ABBA row, four 4.5 um fingers a device, a dummy gate at each end |
+| tail DAC | one row of 17 identical units, bit 0 in the middle, the two base units beside it, bits 1 to 3 outwards, a dummy unit at each end |
+| bank | one column of 31 unit cells, each symmetric about the centre line, bit 4 outermost at both ends and bit 0 in the middle |
+| input pair | four rows of five two-finger islands (ABABA, BABAB, BABAB, ABABA) with a dummy at each row end |
+| C_PC | two 10.71 um plates of opposite orientation, one on each tank line |
+
+Every port is labelled on metal in the top cell, the bias and control ports
+on the left edge, inp and inn at the top and the tank ports at the bottom.
+
+## 6 Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, and the sizing script's output |
 | `benches/` | ngspice decks and their shared fixture |
-| `qlc/` | sizing, Q extractor, tone fitting, trim search and plots |
-| `trim/` | the recorded codes, generated by `make trim` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the drawing script of the core |
+| `qlc/` | sizing, Q extractor, ring-down and tone measures, trim search, records and plots |
+| `trim/` | the recorded codes, generated by `make trim` and `make crossings` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite and the planted faults |
-| `doc/` | design review, design notes and figures |
+| `doc/` | design review, design notes, generated tables and figures |
 
-The two figures were drawn by `make plots` from the same run as the table:
-`doc/response.png` (the trimmed response at each corner) and
-`doc/q_tail_code.png` (Q against the tail code at each corner's bank code).
+The figures were drawn from the same run as the table: `doc/response.png`
+(the trimmed response at each corner, `make plots`), `doc/q_tail_code.png`
+(Q against the tail code at each corner's bank code, `make plots`) and
+`doc/qlc_core_layout.png` (`make layout`).
