@@ -1079,23 +1079,18 @@ def draw_core(layout):
     gm_y = gm_bottom + gm.bbox().y2
     core.place(gm, 0, gm_y, mirror=True)
 
-    def lifted(box, dy):
-        return box.moved(0, dy)
-
     def from_gm(box):
         return Box(box.x1, gm_y - box.y2, box.x2, gm_y - box.y1)
 
-    # C_PC: each plate's bottom joins its own tank line and its top reaches over to the other
+    # C_PC: each plate's bottom joins its own tank line and a met4 bar takes its top
+    # over to the other line, stopping 0.3 short of the other plate's top.
     tank_lines = {"tankp": Box(-TANK[1], 0, -TANK[0], 0), "tankn": Box(TANK[0], 0, TANK[1], 0)}
-    for side, own, other, bridge in ((-1, "tankp", "tankn", (1.3, 4.3)), (1, "tankn", "tankp", (7.3, 10.3))):
-        x = -PC_EDGE - PC_SIDE if side < 0 else PC_EDGE
-        top, _ = mim(core, x, pc_y, PC_SIDE, PC_SIDE)
+    for side, other, bridge in ((-1, "tankn", (1.3, 4.3)), (1, "tankp", (7.3, 10.3))):
+        top, _ = mim(core, -PC_EDGE - PC_SIDE if side < 0 else PC_EDGE, pc_y, PC_SIDE, PC_SIDE)
+        span = (top.x1, PC_EDGE - 0.3) if side < 0 else (0.3 - PC_EDGE, top.x2)
+        bar = core.box("met4", Box(span[0], pc_y + bridge[0], span[1], pc_y + bridge[1]))
         line = tank_lines[other]
-        reach = Box(min(top.cx, line.x1), pc_y + bridge[0], max(top.cx, line.x2), pc_y + bridge[1])
-        reach = Box(max(reach.x1, -PC_EDGE + 0.3), reach.y1, min(reach.x2, PC_EDGE - 0.3), reach.y2)
-        core.box("met4", reach.union(Box(top.x1 if side < 0 else reach.x1, reach.y1,
-                                         reach.x2 if side < 0 else top.x2, reach.y2)))
-        cut_array(core, "via3", Box(max(line.x1, reach.x1), reach.y1, min(line.x2, reach.x2), reach.y2))
+        cut_array(core, "via3", Box(max(line.x1, bar.x1), bar.y1, min(line.x2, bar.x2), bar.y2))
 
     # tank lines: met3 from the pads of the pair to the input stage, met4 from the bottom edge to the bank
     pads = {name: tail_pins[name][1] for name in ("tankp", "tankn")}
@@ -1134,7 +1129,7 @@ def draw_core(layout):
     # bank pins down into the gap, then left
     for name, y in GAP_LINES.items():
         metal, pin = bank_pins[name]
-        pin = lifted(pin, BANK_Y)
+        pin = pin.moved(0, BANK_Y)
         if metal == "met1":
             via_at(core, pin.cx, pin.y1 + 0.25, "met1", "met2", size=0.26, along_x=False)
         wire(core, "met2", 0.26, (pin.cx, pin.y1 + 0.25), (pin.cx, y))
