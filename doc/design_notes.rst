@@ -190,8 +190,9 @@ extraction's match. Each circuit fault is now one slip made in the netlist
 and the layout script alike, so LVS still matches and only the benches can
 catch it. The DAC's bit-3 units are marked as bit 0 in both views. The bank
 fault could not be carried into the drawing as one slip, because the code
-track of bit 3 does not reach bit 4's driver, so it was replaced by C_PC
-drawn and netlisted at the plate side that the sizing output lists for the
+track of bit 3 does not reach bit 4's driver. It stays in, and is listed in
+``signoff/pending`` as a miss, and a second f0 fault was added: C_PC drawn
+and netlisted at the plate side that the sizing output lists for the
 schematic alone (11.65 um), which moves f0 by about 5%.
 
 17 IIP3 moves with the test level

@@ -105,6 +105,13 @@ every tail code at every corner and crossing is in
 `doc/tables/q_tail_code_qlc_bandpass.rst` and
 `doc/tables/q_tail_code_qlc_crossings.rst`.
 
+Three planted faults are caught in the same runs. C_PC drawn and netlisted at
+its schematic-only size fails f0, the DAC's bit-3 units marked as bit 0 in
+both views fail ring_next, and the via missing from the tail trunk fails the
+core's LVS. The first filter's bank fault, which patches the bank's netlist
+alone, can no longer move a figure of the extracted core and stays in as a
+listed miss.
+
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
 
