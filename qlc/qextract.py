@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from qlc.wrdata import DataError, read_table
+from qlc.wrdata import DataError, labelled, read_table
 
 HALF_POWER_DB = 10.0 * np.log10(2.0)    # 3.0103 dB
 MIN_POINTS    = 5
@@ -114,11 +114,9 @@ def main(argv):
         return 2
 
     lines = []
-    for run in argv or ["ac.dat"]:
-        path, _, label = run.partition(":")
-        suffix = f"_{label}" if label else ""
+    for path, suffix in labelled(argv or ["ac.dat"]):
         try:
-            result = extract(*read_wrdata(os.path.join(folder or "", path)))
+            result = extract(*read_wrdata(path))
         except ExtractionError as error:
             print(f"qextract: {error}", file=sys.stderr)
             return 1

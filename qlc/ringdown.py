@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from qlc.wrdata import DataError, read_table
+from qlc.wrdata import DataError, labelled, read_table
 
 KICK   = (1e-9, 4e-9)
 EARLY  = (4e-9, 8e-9)
@@ -63,13 +62,10 @@ def main(argv):
                         help="wrdata file of time and differential tank voltage")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR", "")
     lines = []
     try:
-        for run in args.runs:
-            path, _, label = run.partition(":")
-            suffix = f"_{label}" if label else ""
-            table = read_table(os.path.join(folder, path), 2)
+        for path, suffix in labelled(args.runs):
+            table = read_table(path, 2)
             kick, decay, late = ring(table[:, 0], table[:, 1])
             lines += [f"kick{suffix}_mv = {1e3 * kick:.4g}", f"decay{suffix}_db = {decay:.4g}",
                       f"late{suffix}_mv = {1e3 * late:.4g}"]

@@ -2,6 +2,8 @@
 # wrdata.py      reader for ngspice wrdata tables
 # ------------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 
 
@@ -34,3 +36,13 @@ def read_table(path, columns):
     if not np.all(np.isfinite(table)):
         raise DataError(f"{path}: non-finite value")
     return table
+
+
+def labelled(runs):
+    """Path in SIGNOFF_DIR and figure-name suffix of each FILE[:LABEL] argument."""
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    found = []
+    for run in runs:
+        path, _, label = run.partition(":")
+        found.append((os.path.join(folder, path), f"_{label}" if label else ""))
+    return found
