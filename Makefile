@@ -11,7 +11,8 @@ SIGNOFF := signoff
 PYTHON_EXE ?= python3
 JOBS    := 4
 
-.PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings
+.PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
+        model datasheet
 
 all: check
 
@@ -44,8 +45,18 @@ layout:
 sizing:
 	$(PYTHON) -m qlc.sizing
 
+# ---------------------------------------------------------------- model and datasheet
+# The model's tables come from the model bench at every corner and over
+# temperature at tt. The plots run the ac and iip3 benches in folders of their own.
+model:
+	$(PYTHON) -m qlc.records model --jobs $(JOBS)
+
 plots:
-	$(PYTHON) -m qlc.plots
+	$(PYTHON) -m qlc.plots --jobs $(JOBS)
+
+# The results table is read from the last whole sign-off run (make check).
+datasheet: model plots
+	$(PYTHON) -m qlc.records results
 
 # ---------------------------------------------------------------- records
 # Sweeps too long for the sign-off run; each writes a generated table in doc/tables.

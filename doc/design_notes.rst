@@ -206,3 +206,44 @@ specification's -35 dBm, and -13.2 and -11.9 dBm at -25 dBm
 cube of the input above about -40 dBm, so the figure at -35 dBm reads about
 2 dB better than the small-signal one. Both meet the -25 dBm row, the
 small-signal one by 2.7 dB, which is less than the plan's aim of -20 dBm.
+
+18 Model wiring read as shunt capacitance
+=========================================
+
+The first model read every wiring capacitor of the extracted core that
+touches the tank as shunt capacitance to a still net. Its f0 was then 0.9%
+high at bank code 0 and 0.5% low at code 31 against AC runs of the filter
+(model bench, extracted core, all four corners). Most of those capacitors end
+inside a bank unit, on its bottom plates, where they act in series with the
+unit's off switch and not across the tank. Those that end inside a bank unit
+or the input stage are now added to that block's own run in the model bench,
+and the tank-to-tail ones to the pair's. Over the bench's spread f0 is then
+within 0.5% and Q_enh within 7.6%, and at the recorded codes Q_enh is within
+3.2% at every corner (``doc/tables/model_compare.rst``, ``make model``).
+
+19 A model fault that broke the drawing
+=======================================
+
+The first slip planted for the model drew each bank plate at 2.30 um, the
+size of a 12 fF plate, as if the unit's two plates were not in series. The
+smaller plates moved the top of the bank's tank lines, and the drawn core
+then failed KLayout's m3.3cd and Magic's met3.2, met3.3d and capm.11 rules
+and LVS, so the checks of the drawing would have caught it before any
+figure. A fault must be a slip that the drawing's checks pass, so the plates
+are drawn and netlisted at 3.15 um instead, a slip of the digits of
+3.315 um. That patch passes DRC and LVS of the core, and the model's f0 at
+the recorded codes moves to 2.4728 GHz at ff_cold, outside the window, while
+the model still tracks the transistors to 0.3% in f0.
+
+20 Q drifts with temperature at a fixed code
+============================================
+
+The recorded codes hold Q_enh in its band only near their own corner's
+temperature. At the tt codes, at tt and 1.8 V, the AC runs give Q_enh = 82.7
+at -40 C and 22.4 at 85 C, while f0 moves by less than 0.01% (model bench
+over temperature, extracted core, ``doc/tables/model_temperature.rst``). The
+inductor's series resistance rises by 3e-3 per kelvin and the pair's gm per
+unit of current falls, and at Q_enh/Q0 near 3 both are magnified. No row is
+missed, because every corner carries its own recorded codes. A receiver that
+sees the whole range must trim Q again as temperature changes, which is left
+to the later tuning loop, and the datasheet gives the drift plainly.

@@ -10,8 +10,7 @@ specification, the plan and the locked limits, and again after the first
 filter, with its measurements, by a reader who had no part in it (findings
 R12 to R20). Each finding below names the
 failing case they worked through, its severity, the fix taken into the plan
-and the test or run that covers it. A finding whose test comes with a later
-part stands on the pending list (``signoff/pending``) until that part lands.
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,17 +38,23 @@ part stands on the pending list (``signoff/pending``) until that part lands.
      - blocker
      - No bench probes a device. The model takes gm, gds and capacitances
        from block simulations through ``$SIGNOFF_HEADER``.
-     - Benches probe nets only (checked by reading every deck in
-       ``benches/``). The model bench and its missing-vector test come with
-       the model (pending ``model``).
+     - The model bench of ``signoff/qlc_bandpass.toml`` runs at every
+       corner on the extracted core and meets row ``model_q`` (2.5 to 3.2%).
+       Its block runs probe devices only in its own deck, and the benches
+       probe nets only (checked by reading every deck in ``benches/``).
+       ``tests/test_model.py`` fails the bench on a missing or garbled block
+       output.
    * - R3
      - Gp read as the inductor's loss alone puts Q at 60 where the tank
        gives 30, and mis-centres the DAC.
      - major
      - Gp is the whole tank loss, every term named, and
        Q_enh = 1/(w0 Lp (Gp - Gm0)).
-     - ``tests/test_sizing.py`` (RLC tank with a known extra shunt loss).
-       The sizing script names the inductor, gm stage, bank and buffer terms.
+     - ``tests/test_sizing.py`` and ``tests/test_model.py`` (the pi-model
+       tank with a known extra shunt loss, whose Q the model meets to 1% and
+       misses by more than 20% without that loss). The sizing script and the
+       model name the inductor, input stage, bank and buffer terms, and row
+       ``model_q`` holds the model to the transistors at every corner.
    * - R4
      - The bank range ignored the MIM edge term, leaving one spare code at
        ff_cold.

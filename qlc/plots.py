@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# plots.py      datasheet curves from the last sign-off run
+# plots.py      datasheet curves from bench and model runs
 # ------------------------------------------------------------------------------
 
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,21 +14,28 @@ import numpy as np
 
 from qlc import trim
 from qlc.qextract import read_wrdata
+from qlc.tones import F_HIGH, F_LOW, amplitudes, window
+from qlc.wrdata import read_table
 
 ROOT    = Path(__file__).resolve().parent.parent
+CONFIG  = "signoff/qlc_bandpass.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")     # corner_id 0 to 3
-NETLIST = trim.netlist_kind("signoff/qlc_bandpass.toml")
+NETLIST = trim.netlist_kind(CONFIG)
+RUNS    = ROOT / "build" / "work" / "datasheet"
+MODEL   = ROOT / "build" / "work" / "record_model"
 
 
-def finish(figure, axis, xlabel, ylabel, title, path):
+def finish(figure, axis, xlabel, ylabel, title, legend=True):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
-    axis.set_title(title)
+    axis.set_title(title, fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend()
+    if legend:
+        axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
 
+
+# ---------------------------------------------------------------- bench runs
 
 def response(run, output):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
@@ -37,30 +45,93 @@ def response(run, output):
     axis.axvspan(2.442 * 0.99, 2.442 * 1.01, color="0.9")
     axis.set_xlim(2.2, 2.7)
     finish(figure, axis, "frequency (GHz)", "gain, input pins to outputs (dB)",
-           f"Trimmed response, {NETLIST}, make check run", output / "response.png")
+           f"Trimmed response, {NETLIST}, ac bench")
+    figure.savefig(output / "response.png")
 
 
-def tail_sweep(run, output):
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for corner_id, corner in enumerate(CORNERS):
-        bank = trim.recorded(corner_id)["fcode"]
-        q = trim.tail_q(run / "trim" / corner, bank)
-        codes = [code for code, value in enumerate(q) if value is not None and value > 0]
-        axis.plot(codes, [q[code] for code in codes], "o-", label=f"{corner}, bank code {bank}")
-    axis.axhspan(25, 40, color="0.9")
-    axis.set_ylim(0, 80)
-    finish(figure, axis, "tail code", "Q_enh", f"Q against tail code, {NETLIST}, trim bench",
-           output / "q_tail_code.png")
+def two_tone(run, output):
+    """Output lines of the two tones and their products, fitted over the iip3 bench's window."""
+    table = window(read_table(run / "iip3" / "tt" / "iip3.dat", 6), 40e-9, 100e-9)
+    spacing = F_HIGH - F_LOW
+    lines = F_LOW + spacing * np.arange(-3, 5)
+    found = amplitudes(table[:, 0], table[:, 1], lines)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    level = 20 * np.log10(found)
+    axis.vlines(lines / 1e9, level.min() - 20, level, color="C0")
+    axis.plot(lines / 1e9, level, "o", color="C0")
+    axis.set_ylim(level.min() - 20, level.max() + 10)
+    finish(figure, axis, "frequency (GHz)", "differential output (dBV, peak)",
+           f"Two tones of -35 dBm at tt, {NETLIST}, iip3 bench", legend=False)
+    figure.savefig(output / "two_tone.png")
+
+
+# ---------------------------------------------------------------- model runs
+
+def model_codes(output):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 4.0), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        codes = trim.recorded(index)
+        model = np.loadtxt(MODEL / "spec" / "model_sweep" / corner / "model_codes.txt")
+        found = np.loadtxt(MODEL / "spec" / "model_sweep" / corner / "model_compare.txt")
+        colour = f"C{index}"
+
+        # Q against the tail code at the recorded bank code
+        rows = model[model[:, 0] == codes["fcode"]]
+        stable = rows[:, 3] > 0
+        left.plot(rows[stable, 1], rows[stable, 3], "-", color=colour, label=f"{corner}, bank code {codes['fcode']}")
+        rows = found[(found[:, 0] == codes["fcode"]) & (found[:, 3] > 0)]
+        left.plot(rows[:, 1], rows[:, 5], "o", color=colour, markersize=4)
+
+        # f0 against the bank code at the recorded tail code
+        rows = model[model[:, 1] == codes["qcode"]]
+        right.plot(rows[:, 0], rows[:, 2] / 1e9, "-", color=colour, label=f"{corner}, tail code {codes['qcode']}")
+        rows = found[found[:, 1] == codes["qcode"]]
+        right.plot(rows[:, 0], rows[:, 4] / 1e9, "o", color=colour, markersize=4)
+    left.axhspan(25, 40, color="0.9")
+    left.set_ylim(0, 100)
+    right.axhspan(2.442 * 0.99, 2.442 * 1.01, color="0.9")
+    finish(figure, left, "tail code", "Q_enh", "Q_enh: model (lines), AC runs (dots)")
+    finish(figure, right, "bank code", "f0 (GHz)", "f0: model (lines), AC runs (dots)")
+    figure.savefig(output / "model_codes.png")
+
+
+def temperature(output):
+    table = np.loadtxt(MODEL.parent / "model_temperature.txt")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.6), dpi=100)
+    left.plot(table[:, 0], table[:, 3], "-", label="model")
+    left.plot(table[:, 0], table[:, 4], "o", label="AC run")
+    left.axhspan(25, 40, color="0.9")
+    right.plot(table[:, 0], table[:, 1], "-", label="model")
+    right.plot(table[:, 0], table[:, 2], "o", label="AC run")
+    right.axhspan(2.442 * 0.99, 2.442 * 1.01, color="0.9")
+    finish(figure, left, "temperature (C)", "Q_enh", "Q_enh at the tt codes, tt, 1.8 V")
+    finish(figure, right, "temperature (C)", "f0 (GHz)", "f0 at the tt codes, tt, 1.8 V")
+    figure.savefig(output / "temperature.png")
+
+
+# ---------------------------------------------------------------- main
+
+def simulate(bench, *options):
+    """One signoff sim in its own folder; the figures then read its runs' data files."""
+    out = RUNS / bench
+    command = ["signoff", "sim", CONFIG, bench, "--samples", "0", "--out", str(out), *options]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    if not (out / "spec" / bench).exists():
+        raise RuntimeError(f"{' '.join(command)} left no runs:\n{run.stdout}{run.stderr}")
+    return out / "spec"
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.plots")
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "qlc_bandpass" / "spec"))
+    parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--output", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
-    run, output = Path(args.run), Path(args.output)
-    response(run, output)
-    tail_sweep(run, output)
+    output = Path(args.output)
+
+    response(simulate("ac", "-j", str(args.jobs)), output)
+    two_tone(simulate("iip3", "--corner", "tt"), output)
+    model_codes(output)
+    temperature(output)
     return 0
 
 

@@ -3,16 +3,19 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import csv
 import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from qlc.qextract import ExtractionError, extract, read_wrdata
 from qlc.trim import TABLES, netlist_kind, simple_table
+from qlc.trim import recorded as recorded_codes
 
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/qlc_bandpass.toml"
@@ -170,9 +173,183 @@ def crossings(jobs):
           command)
 
 
+# ---------------------------------------------------------------- model
+
+CORNERS      = ("tt", "ss_cold", "ss_hot", "ff_cold")
+TEMPERATURES = (-40, -20, 0, 27, 50, 85)
+MODEL_RUN    = ROOT / "build" / "work" / "record_model"
+
+
+def model_files(corner):
+    folder = MODEL_RUN / "spec" / "model_sweep" / corner
+    try:
+        codes = np.loadtxt(folder / "model_codes.txt")
+        compare = np.loadtxt(folder / "model_compare.txt")
+        noise = dict(line.split() for line in (folder / "model_noise.txt").read_text().splitlines()
+                     if not line.startswith("#"))
+    except (OSError, ValueError) as error:
+        raise RecordError(f"model sweep at {corner}: {error}") from None
+    if codes.shape != (512, 6):
+        raise RecordError(f"model sweep at {corner}: {codes.shape[0]} code pairs, 512 expected")
+    return codes, compare, {name: float(value) for name, value in noise.items()}
+
+
+def q_cell(q):
+    return f"{q:.3g}" if abs(q) < 1000 else ("unst." if q < 0 else ">999")
+
+
+def model(jobs):
+    figures, _, command = simulate(CONFIG, ["model_sweep", "noise"], "record_model", "--samples", "0", "-j", str(jobs))
+    netlist = netlist_kind(CONFIG)
+    grids, spreads, noise_cells = [], [], [["corner", "model (dB)", "noise bench (dB)", "input stage (%)",
+                                            "inductor (%)", "pair (%)", "bank (%)", "source (%)"]]
+    for corner in CORNERS:
+        found = figures.get(("model_sweep", corner))
+        bench_nf = figures.get(("noise", corner))
+        if not isinstance(found, dict) or not isinstance(bench_nf, dict):
+            raise RecordError(f"model or noise bench failed at {corner}: {found} {bench_nf}")
+        codes, compare, parts = model_files(corner)
+
+        # all code pairs
+        q = [["bank code", *(str(code) for code in range(16))]]
+        f0 = [["bank code", *(str(code) for code in range(16))]]
+        for fcode in range(32):
+            rows = codes[codes[:, 0] == fcode]
+            q.append([str(fcode), *(q_cell(value) for value in rows[:, 3])])
+            f0.append([str(fcode), *(f"{value / 1e6:.0f}" for value in rows[:, 2])])
+        title = f"{corner}, Q_enh by bank code (rows) and tail code (columns)"
+        grids += [title, "-" * len(title), "", *simple_table(q), ""]
+        title = f"{corner}, f0 in MHz by bank code (rows) and tail code (columns)"
+        grids += [title, "-" * len(title), "", *simple_table(f0), ""]
+
+        # against the AC runs
+        cells = [["bank code", "tail code", "f0 model (GHz)", "f0 AC (GHz)", "error (%)", "Q model", "Q AC", "error (%)"]]
+        for fcode, qcode, f0_model, q_model, f0_ac, q_ac in compare[:9]:
+            cells.append([str(int(fcode)), str(int(qcode)), number(f0_model / 1e9, 5), number(f0_ac / 1e9, 5),
+                          number(100 * (f0_model / f0_ac - 1), 2), q_cell(q_model), q_cell(q_ac),
+                          number(100 * (q_model / q_ac - 1), 2) if 0 < q_ac <= 70 else "-"])
+        recorded = recorded_codes(CORNERS.index(corner))
+        spreads += [corner, "-" * len(corner), "",
+                    f"Recorded codes: bank {recorded['fcode']}, tail {recorded['qcode']}.", "",
+                    *simple_table(cells), ""]
+
+        total = sum(parts.values())
+        noise_cells.append([corner, number(found["nf_model_db"], 3), number(bench_nf["nf_db"], 3),
+                            *(number(100 * parts[name] / total, 2) for name in
+                              ("input_stage", "inductor", "pair", "bank", "source"))])
+
+    write("model_codes", "model", "Model over every code pair",
+          [f"f0 and Q_enh of the model for all 512 code pairs at each corner, from the block runs",
+           f"of the model_sweep bench on the {netlist} netlists. A negative Q is an unstable",
+           "tank, and unst. and >999 mark a tank at the edge of stability.", "", *grids], command)
+    write("model_compare", "model", "Model against the transistors",
+          [f"The model beside AC runs of the whole filter ({netlist} netlists) at the nine code",
+           "pairs of the model bench's spread. The Q error is given where the tank is stable",
+           "with Q up to 70.", "", *spreads], command)
+    write("model_noise", "model", "Noise estimate of the model",
+          ["The model's noise figure at the recorded codes beside the noise bench's, with each",
+           "part's share of the model's noise at the tank. It is an estimate from the block",
+           "runs' conductances and the input stage's own .noise, and leaves the buffers out.", "",
+           *simple_table(noise_cells)], command)
+    temperature(jobs)
+
+
+def temperature(jobs):
+    sweep = ",".join(str(value) for value in TEMPERATURES)
+    figures, _, command = simulate(CONFIG, ["model"], "record_model_temperature", "--corner", "tt",
+                                   "--samples", "0", "--at", f"temp={sweep}", "-j", str(jobs))
+    cells = [["temperature (C)", "f0 model (GHz)", "f0 AC (GHz)", "Q_enh model", "Q_enh AC", "Q error (%)"]]
+    rows = []
+    for value in TEMPERATURES:
+        found = figures.get(("model", f"tt temp={float(value)}"))
+        if not isinstance(found, dict):
+            raise RecordError(f"model bench failed at tt and {value} C: {found}")
+        rows.append((value, found["f0_model_ghz"], found["f0_ac_ghz"], found["q_model"], found["q_ac"]))
+        cells.append([str(value), number(found["f0_model_ghz"], 5), number(found["f0_ac_ghz"], 5),
+                      number(found["q_model"], 3), number(found["q_ac"], 3), number(found["q_error_pct"], 2)])
+    np.savetxt(MODEL_RUN.parent / "model_temperature.txt", np.array(rows),
+               header="temp_c f0_model_ghz f0_ac_ghz q_model q_ac")
+    write("model_temperature", "model", "Drift over temperature at the typical codes",
+          ["f0 and Q_enh at the codes recorded for tt, held fixed from -40 C to 85 C at tt",
+           f"process and 1.8 V, from the model and from an AC run of the whole filter on the",
+           f"{netlist_kind(CONFIG)} netlists, both in the model bench.", "", *simple_table(cells)], command)
+    splice("model_temperature", simple_table(cells))
+
+
+# ---------------------------------------------------------------- datasheet
+
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+LIMITS    = ROOT / "signoff" / "qlc_bandpass.limits.toml"
+VALUES    = ROOT / "build" / "signoff" / "qlc_bandpass" / "spec" / "values.csv"
+LABELS    = {"function_tt": "Rejection at 2.142 GHz, tt (dB)", "function": "Rejection at 2.142 GHz (dB)",
+             "f0": "f0 (GHz)", "q_enh": "Q_enh", "gain": "Gain at f0 (dB)",
+             "ring_code": "Ring-down, recorded code (dB)", "ring_next": "Ring-down, next code (dB)",
+             "iip3": "IIP3 at -35 dBm a tone (dBm)", "q_sigma": "Q_enh sigma/mean, 20 samples",
+             "power": "Power (mW)", "model_q": "Model Q_enh error (%)", "nf": "Noise figure (dB), stretch",
+             "q_high": "High Q_enh, stretch", "q_high_ring": "High-Q ring-down (dB), stretch"}
+
+
+def splice(name, lines):
+    """Put a generated table into the datasheet between its two marker comments."""
+    text = DATASHEET.read_text()
+    begin, end = f".. generated by make datasheet: {name}", f".. end of {name}"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise RecordError(f"{DATASHEET.name}: markers of {name} missing or repeated")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    DATASHEET.write_text(head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail)
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+
+
+def margin(row, values):
+    """Distance of the worst value to the nearer bound, in the row's unit."""
+    distances = [value - row["min"] for value in values if "min" in row]
+    distances += [row["max"] - value for value in values if "max" in row]
+    return min(distances)
+
+
+def results():
+    try:
+        lines = VALUES.read_text().splitlines()
+    except OSError:
+        raise RecordError(f"{VALUES} is missing: run make check (the whole sign-off run) first") from None
+    values = {}
+    for line in lines[1:]:
+        fields = next(iter(csv.reader([line])))
+        values.setdefault(fields[0], []).append((fields[1], float(fields[2])))
+    pending = (ROOT / "signoff" / "pending").read_text()
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    cells = [["Row", "Limit", *CORNERS, "Margin", "Status"]]
+    for row in rows:
+        found = values.get(row["name"])
+        if not found:
+            raise RecordError(f"{VALUES.name}: no value of row {row['name']}")
+        by_corner = {where.split(",")[0].split(" ")[0]: value for where, value in found}
+        worst = margin(row, [value for _, value in found])
+        if f"spec:{row['name']}" in pending:
+            status = "pending"
+        else:
+            status = ("met" if worst >= 0 else "missed") + (", stretch" if row.get("stretch") else "")
+        cells.append([LABELS.get(row["name"], row["name"]), limit_text(row),
+                      *(number(by_corner[corner], 5) if corner in by_corner else "" for corner in CORNERS),
+                      number(worst, 3), status])
+    table = simple_table(cells)
+    write("results", "datasheet", "Results of the sign-off run",
+          ["Every row of the specification at each corner, from the whole sign-off run of",
+           f"signoff/qlc_bandpass.toml on the {netlist_kind(CONFIG)} netlists. The margin is the",
+           "worst corner's distance to the nearer limit, negative where missed.", "", *table],
+          f"signoff run {CONFIG} (make check)")
+    splice("results", table)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.records")
-    parser.add_argument("record", choices=["mismatch", "bank", "iip3", "crossings"])
+    parser.add_argument("record", choices=["mismatch", "bank", "iip3", "crossings", "model", "results"])
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
@@ -182,6 +359,10 @@ def main(argv):
         bank(["ss_cold", "ff_cold"], args.jobs)
     elif args.record == "iip3":
         iip3(["tt", "ff_cold"], args.jobs)
+    elif args.record == "model":
+        model(args.jobs)
+    elif args.record == "results":
+        results()
     else:
         crossings(args.jobs)
     return 0

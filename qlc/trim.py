@@ -172,16 +172,16 @@ def bank_sweep():
     return 0
 
 
-def deck(folder):
+def deck(folder, name="trim"):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    text = (f"* trim search at {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
+    text = (f"* {name} runs of the filter at {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
             f".include {header}\n.include {netlist}\n"
             ".param fcode_rec = 0\n.param qcode_rec = 0\n.param qcode_high_rec = 0\n"
             f".include {ROOT / 'benches' / 'fixture.spice'}\n"
             "v_src_p  src_p  0  dc 0  ac  0.5\n"
             "v_src_n  src_n  0  dc 0  ac -0.5\n"
             ".end\n")
-    path = folder / "trim.sp"
+    path = folder / f"{name}.sp"
     path.write_text(text)
     return path
 
