@@ -12,7 +12,7 @@ xr_gn    vcm    gate_n  vss  sky130_fd_pr__res_high_po  w=0.69  l=21
 
 * ---------------------------------------------------------------- pair
 * L = 0.25 um cuts the drain conductance on the tank to a third of minimum length.
-xm_p     tankn  gate_p  src_p  vss  sky130_fd_pr__nfet_01v8  w=100  l=0.25  nf=20  ad=14.5  as=15.9  pd=106  ps=116   ; gm 9.6 mS at 0.6 mA
+xm_p     tankn  gate_p  src_p  vss  sky130_fd_pr__nfet_01v8  w=100  l=0.25  nf=20  ad=14.5  as=15.9  pd=106  ps=116   ; gm 9.3 mS at 0.6 mA
 xm_n     tankp  gate_n  src_n  vss  sky130_fd_pr__nfet_01v8  w=100  l=0.25  nf=20  ad=14.5  as=15.9  pd=106  ps=116
 xr_deg   src_p  src_n   vss  sky130_fd_pr__res_high_po  w=5.73  l=3.65                    ; 2 Rs = 280 ohm, gm Rs at its floor of 1.3
 

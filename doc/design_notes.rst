@@ -247,3 +247,59 @@ unit of current falls, and at Q_enh/Q0 near 3 both are magnified. No row is
 missed, because every corner carries its own recorded codes. A receiver that
 sees the whole range must trim Q again as temperature changes, which is left
 to the later tuning loop, and the datasheet gives the drift plainly.
+
+21 Noise figure against linearity
+=================================
+
+The noise figure misses the 12 dB stretch row by 1.4 to 3.5 dB on the
+extracted core. Three attempts on the input transconductor were recorded,
+each on a schematic copy of the filter with C_PC at its schematic-only size
+(11.65 um) and the codes searched again on that schematic. The figures below
+come from the noise, iip3 and ac benches of those runs. The small-signal
+IIP3 is the iip3 bench at -45 dBm a tone, where the third-order slope holds
+(note 17). The baseline is the landed stage on the same schematic setup.
+
+1. One shared tail. The two split sinks and cascodes become one of 48 units
+   (1.2 mA) feeding the middle of two 140 ohm source resistors, so the sink
+   noise reaches the tank as common mode. Gain and IIP3 barely move.
+2. The shared tail with Rs cut to 59 ohm a side (two res_high_po of
+   w = 5.73 um, l = 0.8 um in parallel). The gain rises by 2.8 to 4.0 dB,
+   so the resistors, the pair, the inductor and the buffers matter less.
+3. The shared tail with Rs of about 90 ohm a side (l = 1.9 um), between the
+   two.
+
+The table gives the noise figure in dB and the IIP3 in dBm at each corner.
+
+==============================  ======  =======  ======  =======
+Figure                          tt      ss_cold  ss_hot  ff_cold
+==============================  ======  =======  ======  =======
+NF, baseline                    14.57   14.58    15.55   13.22
+NF, attempt 1                   12.78   12.08    13.96   11.30
+NF, attempt 2                   10.74   9.89     11.72   9.57
+NF, attempt 3                   11.58   10.79    12.67   10.28
+IIP3 at -35 dBm, baseline       -20.14  -19.45   -18.95  -19.83
+IIP3 at -35 dBm, attempt 1      -20.12  -19.39   -17.91  -19.96
+IIP3 at -35 dBm, attempt 2      -21.27  -20.45   -20.50  -22.03
+IIP3 at -35 dBm, attempt 3      -20.84  -20.08   -19.79  -21.64
+IIP3 at -45 dBm, attempt 2      -24.58           -22.78  -26.86
+IIP3 at -45 dBm, attempt 3      -23.67  -23.46   -21.67  -26.07
+==============================  ======  =======  ======  =======
+
+Attempt 2 meets the stretch row at every corner, by 0.28 dB at ss_hot, and
+its gain (12.4 to 15.2 dB), Q_enh (29.9 to 31.0), f0, power (5.14 mW),
+ring-down (18.3 dB or more) and rejection (17.4 dB or more) all hold. Its
+IIP3 at the row's -35 dBm test level holds too, but its small-signal IIP3 at
+ff_cold is -26.9 dBm, below the -25 dBm limit. The row passes only because
+the IM3 products grow more slowly than the cube of the input at -35 dBm.
+Attempt 3 keeps the same fault (-26.1 dBm at ff_cold) and misses the noise
+row at ss_hot. The extracted core reads -22.3 dBm there at -45 dBm
+(``doc/tables/iip3_levels.rst``).
+
+The noise at ss_hot and the linearity at ff_cold pull the gain of the input
+stage in opposite directions, and every gain that brings ss_hot below 12 dB
+takes the small-signal IIP3 at ff_cold below -25 dBm. The stage is therefore
+not changed, and the stretch row stays missed with its best figure on the
+landed design (15.5 dB at ss_hot). Attempt 1 costs no linearity and gains
+1.6 to 2.5 dB. It is the step to take when the input stage is next drawn,
+because it needs the stage's sinks rewired to one tail node in the layout
+and the trim recorded again on the extraction.

@@ -68,6 +68,11 @@ same netlist in the model bench.
 | High Q_enh, stretch | 55 to 70 | 65.7 | | | | met, extracted |
 | High-Q ring-down (dB), stretch | at least 1 | 10.4 | | | | met, extracted |
 
+The noise figure misses its stretch row after three recorded attempts on the
+input stage (`doc/design_notes.rst`, note 21). The attempts that meet it on
+the schematic take the small-signal IIP3 at ff_cold below -25 dBm, so the
+stage is unchanged.
+
 The project adds rows of its own, all met in the same run. The trim bench
 repeats the code search on the extracted netlist and gave the recorded codes
 at every corner, with bank codes 14, 5, 5 and 26 (allowed 3 to 28). Its range
