@@ -310,6 +310,9 @@ def block_deck(header, netlist):
     """One deck with every block the model needs, each on its own tank sources."""
     supplied = subcircuits(Path(netlist).read_text())
     defined = dict(supplied)
+
+    # An extracted core is flat, so its blocks come from their netlists in
+    # cells/, which LVS holds to the drawing. Its wiring comes from the extraction.
     for name in BLOCKS:
         if name not in defined:
             defined.update(subcircuits((ROOT / "cells" / f"{name}.spice").read_text()))

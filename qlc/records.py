@@ -15,6 +15,7 @@ import numpy as np
 
 from qlc.qextract import ExtractionError, extract, read_wrdata
 from qlc.trim import TABLES, netlist_kind, simple_table
+from qlc.model import spread as spread_pairs
 from qlc.trim import recorded as recorded_codes
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -195,6 +196,8 @@ def model_files(corner):
 
 
 def q_cell(q):
+    if math.isnan(q):
+        return "none"
     return f"{q:.3g}" if abs(q) < 1000 else ("unst." if q < 0 else ">999")
 
 
@@ -223,12 +226,16 @@ def model(jobs):
         grids += [title, "-" * len(title), "", *simple_table(f0), ""]
 
         # against the AC runs
-        cells = [["bank code", "tail code", "f0 model (GHz)", "f0 AC (GHz)", "error (%)", "Q model", "Q AC", "error (%)"]]
-        for fcode, qcode, f0_model, q_model, f0_ac, q_ac in compare[:9]:
-            cells.append([str(int(fcode)), str(int(qcode)), number(f0_model / 1e9, 5), number(f0_ac / 1e9, 5),
-                          number(100 * (f0_model / f0_ac - 1), 2), q_cell(q_model), q_cell(q_ac),
-                          number(100 * (q_model / q_ac - 1), 2) if 0 < q_ac <= 70 else "-"])
         recorded = recorded_codes(CORNERS.index(corner))
+        spread = spread_pairs(recorded["fcode"], recorded["qcode"])
+        cells = [["bank code", "tail code", "f0 model (GHz)", "f0 AC (GHz)", "error (%)", "Q model", "Q AC", "error (%)"]]
+        rows = {(int(row[0]), int(row[1])): row[2:] for row in compare}
+        if not set(spread) <= set(rows):
+            raise RecordError(f"model sweep at {corner}: a code pair of the spread is missing")
+        for (fcode, qcode), (f0_model, q_model, f0_ac, q_ac) in ((pair, rows[pair]) for pair in spread):
+            cells.append([str(int(fcode)), str(int(qcode)), number(f0_model / 1e9, 5), number(f0_ac / 1e9, 5),
+                          number(100 * (f0_model / f0_ac - 1), 2) if f0_ac > 0 else "-", q_cell(q_model), q_cell(q_ac),
+                          number(100 * (q_model / q_ac - 1), 2) if 0 < q_ac <= 70 else "-"])
         spreads += [corner, "-" * len(corner), "",
                     f"Recorded codes: bank {recorded['fcode']}, tail {recorded['qcode']}.", "",
                     *simple_table(cells), ""]
@@ -239,13 +246,13 @@ def model(jobs):
                               ("input_stage", "inductor", "pair", "bank", "source"))])
 
     write("model_codes", "model", "Model over every code pair",
-          [f"f0 and Q_enh of the model for all 512 code pairs at each corner, from the block runs",
+          ["f0 and Q_enh of the model for all 512 code pairs at each corner, from the block runs",
            f"of the model_sweep bench on the {netlist} netlists. A negative Q is an unstable",
            "tank, and unst. and >999 mark a tank at the edge of stability.", "", *grids], command)
     write("model_compare", "model", "Model against the transistors",
           [f"The model beside AC runs of the whole filter ({netlist} netlists) at the nine code",
            "pairs of the model bench's spread. The Q error is given where the tank is stable",
-           "with Q up to 70.", "", *spreads], command)
+           "with Q up to 70, and none marks an AC run that gave no resonance.", "", *spreads], command)
     write("model_noise", "model", "Noise estimate of the model",
           ["The model's noise figure at the recorded codes beside the noise bench's, with each",
            "part's share of the model's noise at the tank. It is an estimate from the block",

@@ -34,3 +34,23 @@ def test_printed_figures_by_bench_and_run():
     assert ("ac", "tt mismatch") not in figures
     assert figures[("ring", "ss_low_hot")] == "the deck failed: ngspice ended with 1"
     assert rows == [("f0", "met on the schematic: 2.4397 GHz (at least 2.41758, at most 2.46642) at tt")]
+
+
+@pytest.mark.parametrize("values", [[2.4415, 2.4479, 2.4387], [2.4387, 2.4479, 2.4415]])
+def test_margin_takes_the_worst_corner_to_the_nearer_bound(values):
+    window = {"min": 2.41758, "max": 2.46642}
+    assert records.margin(window, values) == pytest.approx(2.46642 - 2.4479)
+    assert records.margin({"max": 12}, [14.7, 13.4]) == pytest.approx(-2.7)
+    assert records.margin({"min": 6}, [8.9, 10.7]) == pytest.approx(2.9)
+
+
+def test_limit_text():
+    assert records.limit_text({"min": 25, "max": 40}) == "25 to 40"
+    assert records.limit_text({"max": 7.2}) == "at most 7.2"
+    assert records.limit_text({"min": -25}) == "at least -25"
+
+
+def test_results_without_a_signoff_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "VALUES", tmp_path / "values.csv")
+    with pytest.raises(records.RecordError):
+        records.results()
