@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,17 +11,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from qlc import trim
+from qlc import records, trim
 from qlc.qextract import read_wrdata
 from qlc.tones import F_HIGH, F_LOW, amplitudes, window
 from qlc.wrdata import read_table
 
 ROOT    = Path(__file__).resolve().parent.parent
-CONFIG  = "signoff/qlc_bandpass.toml"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")     # corner_id 0 to 3
-NETLIST = trim.netlist_kind(CONFIG)
+CORNERS = records.CORNERS       # corner_id 0 to 3
+NETLIST = trim.netlist_kind(records.CONFIG)
 RUNS    = ROOT / "build" / "work" / "datasheet"
-MODEL   = ROOT / "build" / "work" / "record_model"
+MODEL   = records.MODEL_RUN
 
 
 def finish(figure, axis, xlabel, ylabel, title, legend=True):
@@ -113,12 +111,10 @@ def temperature(output):
 
 def simulate(bench, *options):
     """One signoff sim in its own folder; the figures then read its runs' data files."""
-    out = RUNS / bench
-    command = ["signoff", "sim", CONFIG, bench, "--samples", "0", "--out", str(out), *options]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    if not (out / "spec" / bench).exists():
-        raise RuntimeError(f"{' '.join(command)} left no runs:\n{run.stdout}{run.stderr}")
-    return out / "spec"
+    _, _, command = records.simulate(records.CONFIG, [bench], f"datasheet/{bench}", "--samples", "0", *options)
+    if not (RUNS / bench / "spec" / bench).exists():
+        raise RuntimeError(f"{command} left no runs")
+    return RUNS / bench / "spec"
 
 
 def main(argv):
