@@ -19,10 +19,10 @@ from qlc.sizing import inductor_parallel, pair_gm0, q_enhanced
 from qlc.wrdata import DataError, read_table
 
 ROOT       = Path(__file__).resolve().parent.parent
-F_TARGET   = 2.442e9
-BANK_UNITS = 31
-BANK_MAX   = 31
-TAIL_MAX   = 15
+F_TARGET   = trim.F_TARGET
+BANK_MAX   = trim.BANK_MAX
+TAIL_MAX   = trim.TAIL_MAX
+BANK_UNITS = BANK_MAX       # binary, so code 31 turns every unit on
 Q_BAND_TOP = 70.0           # top of the high-Q row
 BOLTZMANN  = 1.380649e-23
 GAMMA      = 1.0            # channel noise factor of the pair, short channel
@@ -519,7 +519,8 @@ def bench(sweep):
         raise ModelError("this corner has no recorded trim codes")
     blocks = run_blocks(folder)
 
-    pairs = spread(fcode, qcode)
+    compared = spread(fcode, qcode)
+    pairs = list(compared)
     if sweep:
         pairs += [(fcode, code) for code in range(TAIL_MAX + 1)] + [(code, qcode) for code in range(BANK_MAX + 1)]
     rows = compare(blocks, folder, list(dict.fromkeys(pairs)))
@@ -533,7 +534,7 @@ def bench(sweep):
     recorded = next(row for row in rows if (row.fcode, row.qcode) == (fcode, qcode))
     if not recorded.found:
         raise ModelError("the AC run at the recorded codes gave no resonance")
-    worst_f0, worst_q, worst_inverse = worst(rows[:len(spread(fcode, qcode))])
+    worst_f0, worst_q, worst_inverse = worst(rows[:len(compared)])
     model, found = recorded.model, recorded.found
     print(f"q_model = {model.q:.4g}")
     print(f"q_ac = {found.q:.4g}")
@@ -544,7 +545,7 @@ def bench(sweep):
     print(f"worst_f0_error_pct = {worst_f0:.3g}")
     print(f"worst_q_error_pct = {worst_q:.3g}")
     print(f"worst_inv_q_error = {worst_inverse:.3g}")
-    print(f"pairs_read = {sum(1 for row in rows[:len(spread(fcode, qcode))] if row.found)}")
+    print(f"pairs_read = {sum(1 for row in rows[:len(compared)] if row.found)}")
     print(f"nf_model_db = {noise_figure(blocks, fcode, qcode):.3g}")
     return 0
 

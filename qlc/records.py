@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from qlc.qextract import ExtractionError, extract, read_wrdata
-from qlc.trim import TABLES, netlist_kind, simple_table
 from qlc.model import spread as spread_pairs
+from qlc.trim import TABLES, netlist_kind, simple_table
 from qlc.trim import recorded as recorded_codes
 
 ROOT     = Path(__file__).resolve().parent.parent
