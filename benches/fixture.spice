@@ -41,9 +41,19 @@ r_q1  pin_q1  qcode1  1k
 r_q2  pin_q2  qcode2  1k
 r_q3  pin_q3  qcode3  1k
 
+* ---------------------------------------------------------------- calibration pins
+* Filter mode unless a search alters the levels.
+.param fine_run = 0  ext_run = 0  strong_run = 0
+v_fine    pin_fine    0  {vdd * fine_run}
+v_ext     pin_ext     0  {vdd * ext_run}
+v_strong  pin_strong  0  {vdd * strong_run}
+r_fine    pin_fine    en_fine    1k
+r_ext     pin_ext     en_ext     1k
+r_strong  pin_strong  en_strong  1k
+
 * ---------------------------------------------------------------- filter
 xdut  vdd  0  inp  inn  outp  outn  iref  fcode0  fcode1  fcode2  fcode3  fcode4
-+     qcode0  qcode1  qcode2  qcode3  qlc_filter
++     qcode0  qcode1  qcode2  qcode3  en_fine  en_ext  en_strong  qlc_filter
 
 * ---------------------------------------------------------------- mixer load
 c_load_p  outp  0  200f

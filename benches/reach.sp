@@ -5,6 +5,7 @@
 .include ../trim/codes.spice
 .include ../cells/qlc_bias.spice
 .include ../cells/qlc_buffer.spice
+.include ../cells/qlc_cal_tail.spice
 .include fixture.spice
 
 v_src_p  src_p  0  dc 0  ac  0.5

@@ -10,7 +10,7 @@
 .include qlc_cap_bank.spice
 
 .subckt qlc_core inp inn tankp tankn fcode0 fcode1 fcode2 fcode3 fcode4
-+ qcode0 qcode1 qcode2 qcode3 vcm nbias ncas vdd vss
++ qcode0 qcode1 qcode2 qcode3 vcm nbias ncas vdd vss tail
 
 xgm    inp  inn  tankp  tankn  vcm  nbias  ncas  vss  qlc_gm
 xnegm  tankp  tankn  tail  vss  qlc_negm

@@ -735,7 +735,7 @@ def draw_tail(layout):
 
     # tail trunk from the DAC bus to the pair
     cut_array(block, "via2", Box(-TAIL_BAR / 2, tail.y1, TAIL_BAR / 2, tail.y2))
-    block.box("met3", Box(-TAIL_BAR / 2, tail.y1, TAIL_BAR / 2, pair_y))
+    pins["tail"] = ("met3", block.box("met3", Box(-TAIL_BAR / 2, tail.y1, TAIL_BAR / 2, pair_y)))
 
     # tank pads
     pad_width, pad_height = QUAD_TANK_PAD
@@ -1106,6 +1106,13 @@ def draw_core(layout):
         cut_array(core, "via3", Box(line.x1, pads[name].y1, line.x2, pads[name].y2).grown(-0.1))
         cut_array(core, "via3", Box(line.x1, BANK_Y + 2.0, line.x2, BANK_Y + 14.0).grown(-0.1))
         core.pin("met4", name, Box(lower.x1, -3.0, lower.x2, -2.0))
+
+    # The tail leaves on met4 between the tank lines, so the calibration's tail
+    # units can join it from below the core as the inductor and buffers do.
+    _, trunk = tail_pins["tail"]
+    drop = core.box("met4", Box(trunk.x1, -3.0, trunk.x2, trunk.y1 + 1.0))
+    cut_array(core, "via3", Box(trunk.x1, trunk.y1, trunk.x2, trunk.y1 + 1.0).grown(-0.1))
+    core.pin("met4", "tail", Box(drop.x1, -3.0, drop.x2, -2.0))
 
     # bias and supply trunks on the left
     low = {"nbias": 0.0, "ncas": 9.0, "vdd": 9.0, "vss": -1.0}
