@@ -74,8 +74,8 @@ def test_chain_on_the_typical_table(tmp_path, monkeypatch, capsys):
     # setting 27, and (19 * 27 - 205) >> 6 = 4.
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["chain", str(TYPICAL)]) == 0
-    printed = logic.read_figures(capsys.readouterr().out, logic.CHAIN_KEYS)
-    assert printed == {"fcode_cal": 16, "qcode_cal": 4, "threshold": 27,
+    printed = logic.read_figures(capsys.readouterr().out, logic.CHAIN_KEYS + logic.CODE_KEYS)
+    assert printed == {"fcode_cal": 16, "qcode_cal": 4, "threshold": 27, "cal_fail": 0,
                        "cal_cycles": printed["cal_cycles"], "failures": 0}
     assert 1000 < printed["cal_cycles"] <= 9600
 
