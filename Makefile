@@ -12,12 +12,13 @@ PYTHON_EXE ?= python3
 JOBS    := 4
 
 .PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
-        model datasheet
+        model datasheet rtl flow calibration
 
 all: check
 
 # ---------------------------------------------------------------- main job
-sim:
+# The extracted core is simulated, so its drawing comes first.
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
@@ -44,6 +45,19 @@ layout:
 
 sizing:
 	$(PYTHON) -m qlc.sizing
+
+# ---------------------------------------------------------------- calibration
+# The controller's testbench and its place and route, as the sign-off run calls them.
+rtl:
+	$(PYTHON) -m qlc.logic bench
+
+flow:
+	$(PYTHON) -m qlc.logic flow
+
+# Transistor figures of the calibration too long for the sign-off run, at every
+# corner and crossing, into trim/calibration.txt.
+calibration: layout
+	$(PYTHON) -m qlc.calibrate record --jobs $(JOBS)
 
 # ---------------------------------------------------------------- model and datasheet
 # The model's tables come from the model bench at every corner and over

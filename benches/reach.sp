@@ -6,6 +6,9 @@
 .include ../cells/qlc_bias.spice
 .include ../cells/qlc_buffer.spice
 .include ../cells/qlc_cal_tail.spice
+.include ../cells/qlc_kick.spice
+.include ../cells/qlc_divider.spice
+.include ../cells/qlc_refdet.spice
 .include fixture.spice
 
 v_src_p  src_p  0  dc 0  ac  0.5

@@ -48,6 +48,9 @@ class Admittance:
         return float(np.interp(f, self.freq, self.g)), float(np.interp(f, self.freq, self.c))
 
 
+NO_ADMITTANCE = Admittance(np.array([1e9, 1e10]), np.zeros(2), np.zeros(2))
+
+
 @dataclass(frozen=True)
 class Wiring:
     """Drawn capacitance of the tank, sorted by where its far end goes."""
@@ -92,6 +95,7 @@ class Blocks:
     fixed:     Admittance       # the C_PC plates
     wiring:    Wiring
     noise:     StageNoise       # the input stage into a shorted tank
+    kick:      Admittance = NO_ADMITTANCE     # the calibration kick, static
 
 
 # ---------------------------------------------------------------- equations
@@ -109,7 +113,8 @@ def losses(blocks, fcode, f):
     inductor = inductor_parallel(blocks.temp, f)
     g_bank, _ = bank_admittance(blocks, fcode, f)
     return {"inductor": 1 / inductor.rp, "bank": g_bank,
-            "input stage": blocks.gm_stage.at(f)[0], "buffers": blocks.buffers.at(f)[0]}
+            "input stage": blocks.gm_stage.at(f)[0], "buffers": blocks.buffers.at(f)[0],
+            "kick": blocks.kick.at(f)[0]}
 
 
 def capacitances(blocks, fcode, qcode, f):
@@ -118,7 +123,7 @@ def capacitances(blocks, fcode, qcode, f):
     _, c_bank = bank_admittance(blocks, fcode, f)
     return {"inductor": inductor.cp, "C_PC": blocks.fixed.at(f)[1], "bank": c_bank,
             "pair": blocks.pair[qcode].at(f)[1], "input stage": blocks.gm_stage.at(f)[1],
-            "buffers": blocks.buffers.at(f)[1], "wiring": blocks.wiring.differential}
+            "buffers": blocks.buffers.at(f)[1], "kick": blocks.kick.at(f)[1], "wiring": blocks.wiring.differential}
 
 
 @dataclass(frozen=True)
@@ -353,7 +358,12 @@ def block_deck(header, netlist):
               "xbuf_p  buf_p  buf_out_p  nbias_bias_buf  ncas_bias_buf  vdd  0  qlc_buffer",
               "xbuf_n  buf_n  buf_out_n  nbias_bias_buf  ncas_bias_buf  vdd  0  qlc_buffer",
               "c_buf_p  buf_out_p  0  200f", "c_buf_n  buf_out_n  0  200f",
+              "xdivider  buf_out_p  buf_out_n  div_clk  0  nbias_bias_buf  vdd  0  qlc_divider",
+              "c_div_clk  div_clk  0  20f",
               tank_sources("buf", "buf_p", "buf_n")]
+
+    # calibration kick, held still as in filter mode
+    lines += ["xkick  0  kick_p  kick_n  vdd  0  qlc_kick", tank_sources("kick", "kick_p", "kick_n")]
 
     # C_PC plates as drawn
     ends = {"tankp": "pc_p", "tankn": "pc_n"}
@@ -373,7 +383,7 @@ def block_deck(header, netlist):
                     f'echo "gds_{code} = $&gds_{code}"']
 
     # admittances; a tank source's current flows into its + node
-    names = [f"pair_{code}" for code in range(TAIL_MAX + 1)] + ["on", "off", "gm", "buf", "pc"]
+    names = [f"pair_{code}" for code in range(TAIL_MAX + 1)] + ["on", "off", "gm", "buf", "pc", "kick"]
     control += [f"ac lin {BAND}"]
     control += [f"let y_{name} = -i(v_{name}_p)" for name in names]
     control += ["wrdata blocks.dat " + " ".join(f"y_{name}" for name in names)]
@@ -441,7 +451,7 @@ def read_blocks(folder, text, names, core, temp):
     stage = noise[:, 1] ** 2 - source
     return Blocks(temp, tail, gm, gds, [found[f"pair_{code}"] for code in range(TAIL_MAX + 1)],
                   found["on"], found["off"], found["gm"], found["buf"], found["pc"], wiring(core),
-                  StageNoise(freq, source, stage))
+                  StageNoise(freq, source, stage), found["kick"])
 
 
 # ---------------------------------------------------------------- against the transistors

@@ -10,8 +10,8 @@ module qlc_cal #(
   parameter int ACK_TIMEOUT    = 16,
   parameter int QUENCH         = 4,
   parameter int TAIL_SETTLE    = 2,
-  parameter int LATE_START     = 5,
-  parameter int TEST_END       = 8,
+  parameter int LATE_START     = 6,
+  parameter int TEST_END       = 9,
   parameter int STRONG_SETTING = 63,
   parameter int MAP_GAIN       = 19,
   parameter int MAP_OFFSET     = -205,
@@ -333,7 +333,7 @@ module qlc_cal #(
       end
 
       // The flag is read TEST_END cycles after the kick, which through its
-      // synchroniser covers the edges from LATE_START to TEST_END.
+      // synchroniser covers the edges from LATE_START to TEST_END - 1.
       LISTENING: begin
         if (elapsed == ARM_TIME)
           detect_clear_next = 1'b0;

@@ -80,7 +80,7 @@ def test_gm0_sign_and_factor_against_nodal_analysis(gm, gds):
 
 # ---------------------------------------------------------------- block outputs
 
-NAMES = [f"pair_{code}" for code in range(16)] + ["on", "off", "gm", "buf", "pc"]
+NAMES = [f"pair_{code}" for code in range(16)] + ["on", "off", "gm", "buf", "pc", "kick"]
 
 
 def op_text(skip=None, value="1e-4"):

@@ -1,0 +1,475 @@
+# ------------------------------------------------------------------------------
+# calibrate.py      self-calibration chain: transistors, controller, transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from qlc import logic, ringdown
+from qlc.qextract import ExtractionError, extract, read_wrdata
+from qlc.trim import BANK_MAX, F_TARGET, ROOT, TAIL_MAX, Spice, TrimError, config_corners, deck, recorded
+from qlc.wrdata import DataError, read_table
+
+RECORD       = ROOT / "trim" / "calibration.txt"
+SETTING_MAX  = 63            # threshold search, half DAC units
+ANCHORS      = (0, 8, 16, 24, 31)
+RTL          = ROOT / "rtl" / "qlc_cal.sv"
+REFERENCE_HZ = 32e6
+KICK_AT      = 5e-9
+STRONG_SPAN  = (25e-9, 45e-9)
+OFFSET_MATCH = 0.05          # % between the recorded and the repeated strong-oscillation offset
+NEAR_BANDS   = ((0.90, 1.06), (0.975, 1.005))
+WORKERS      = 3             # ngspice processes a corner runs at once for its transients
+
+
+class CalibrationError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- controller constants
+
+def rtl_parameter(name, path=RTL):
+    """A parameter's default in the controller's RTL, so the chain and the silicon agree."""
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", path.read_text())
+    if not found:
+        raise CalibrationError(f"{path.name} has no parameter {name}")
+    return int(found[1])
+
+
+def late_window():
+    """Where the controller sees divider edges, in seconds after the kick.
+
+    The kick and the edge flag's clear are registered, the clear is released
+    LATE_START cycles after the kick, and the flag is read at TEST_END through a
+    two-flop synchroniser, so the edges that count are those from LATE_START to
+    TEST_END - 1 reference cycles after the kick.
+    """
+    return rtl_parameter("LATE_START") / REFERENCE_HZ, (rtl_parameter("TEST_END") - 1) / REFERENCE_HZ
+
+
+# ---------------------------------------------------------------- settings
+
+@dataclass(frozen=True)
+class Setting:
+    """A tail setting in half DAC units, as the controller drives it."""
+    half_units: int
+    strong:     bool = False
+
+    def pins(self):
+        s = self.half_units
+        return {"qcode_run": (s >> 1) & TAIL_MAX, "fine_run": s & 1, "ext_run": (s >> 5) & 1,
+                "strong_run": int(self.strong)}
+
+
+def strong_setting():
+    return Setting(rtl_parameter("STRONG_SETTING"), strong=True)
+
+
+# ---------------------------------------------------------------- AC runs
+
+class Tank:
+    """The filter in one ngspice process, stepped through bank codes and tail settings."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.spice = Spice(deck(folder, "calibrate"), folder)
+
+    def sweep(self, fcode, setting, band="801 1.9g 3.0g"):
+        name = f"ac_f{fcode}_s{setting.half_units}{'_strong' if setting.strong else ''}.dat"
+        changes = [f"alterparam {key} = {value}" for key, value in setting.pins().items()]
+        self.spice.command(f"alterparam fcode_run = {fcode}", *changes, "reset", f"ac lin {band}",
+                           "let response = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+                           f"wrdata {name} response", "destroy all")
+        return extract(*read_wrdata(self.folder / name))
+
+    def inverse_q(self, fcode, half_units, centre):
+        # A tank near its threshold is too narrow for the wide band, so a
+        # narrower one about the pole is tried next.
+        for low, high in NEAR_BANDS:
+            try:
+                return 1.0 / self.sweep(fcode, Setting(half_units), f"801 {low * centre:.6g} {high * centre:.6g}").q
+            except ExtractionError:
+                continue
+        return None
+
+    def close(self):
+        self.spice.close()
+
+
+def threshold(inverse_q, low=0, high=SETTING_MAX):
+    """Lowest setting with a right-half-plane pair, interpolated on 1/Q.
+
+    inverse_q(setting) gives 1/Q, negative once the tank is unstable. The result
+    is fractional: the setting at which 1/Q crosses zero between the last stable
+    and the first unstable setting.
+    """
+    values = {}
+
+    def at(setting):
+        if setting not in values:
+            value = inverse_q(setting)
+            if value is None:
+                raise CalibrationError(f"no resonance read at setting {setting}")
+            values[setting] = value
+        return values[setting]
+
+    if at(low) <= 0:
+        raise CalibrationError(f"the tank is unstable at setting {low}")
+    if at(high) > 0:
+        raise CalibrationError(f"the tank is still stable at setting {high}")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return low + at(low) / (at(low) - at(high))
+
+
+def ac_tables(tank, final=None):
+    """Strong-setting resonance at every bank code, and the AC threshold at the anchors."""
+    strong = [tank.sweep(fcode, strong_setting()).f0_hz for fcode in range(BANK_MAX + 1)]
+    codes = sorted(set(ANCHORS) | ({final} if final is not None else set()))
+    thresholds = {}
+    for fcode in codes:
+        centre = tank.sweep(fcode, Setting(0)).f0_hz
+        thresholds[fcode] = threshold(lambda s: tank.inverse_q(fcode, s, centre))
+    return strong, thresholds
+
+
+def spread(thresholds):
+    """Threshold at every bank code, linear between the codes that were searched."""
+    codes = sorted(thresholds)
+    return list(np.interp(range(BANK_MAX + 1), codes, [thresholds[code] for code in codes]))
+
+
+# ---------------------------------------------------------------- transients
+
+def oscillation_frequency(time, tank, span):
+    """Mean frequency from the rising zero crossings inside span."""
+    time, tank = np.asarray(time, float), np.asarray(tank, float)
+    inside = (time >= span[0]) & (time <= span[1])
+    if time[0] > span[0] or time[-1] < span[1] or np.count_nonzero(inside) < 10:
+        raise CalibrationError(f"the transient does not cover {span[0]:.3g} to {span[1]:.3g} s")
+    time, tank = time[inside], tank[inside] - np.mean(tank[inside])
+    rising = np.flatnonzero((tank[:-1] < 0) & (tank[1:] >= 0))
+    if rising.size < 3:
+        raise CalibrationError("fewer than three cycles in the window, the tank is not oscillating")
+    crossings = time[rising] - tank[rising] * (time[rising + 1] - time[rising]) / (tank[rising + 1] - tank[rising])
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def rising_edges(time, clock, span, level):
+    """Rising crossings of level by a logic waveform inside span."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if time[0] > span[0] or time[-1] < span[1]:
+        raise CalibrationError(f"the transient does not cover {span[0]:.3g} to {span[1]:.3g} s")
+    above = clock >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    return int(np.count_nonzero((time[rising] >= span[0]) & (time[rising] <= span[1])))
+
+
+def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=False):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    pins = "\n".join(f".param {key} = {value}" for key, value in setting.pins().items())
+    kick_line = f".param kick_at = {KICK_AT}" if kick else ""
+    text = (f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
+            f".include {header}\n.include {netlist}\n"
+            f".param fcode_rec = {fcode}\n.param qcode_rec = 0\n.param qcode_high_rec = 0\n"
+            f".include {ROOT / 'benches' / 'fixture.spice'}\n{pins}\n{kick_line}\n"
+            f".param div_run = {int(divider)}\n"
+            "v_src_p  src_p  0  0\nv_src_n  src_n  0  0\n"
+            ".options method=trap\n"
+            ".control\noption num_threads=1\n"
+            "save xdut.tankp xdut.tankn div_clk\n"
+            f"tran {step} {stop} 0 {step}\n"
+            "let tank = v(xdut.tankp) - v(xdut.tankn)\n"
+            f"wrdata {name}.dat tank v(div_clk)\n.endc\n.end\n")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"\berror\b", run.stdout + run.stderr, re.IGNORECASE):
+        raise CalibrationError(f"{name}: ngspice failed, see {name}.log")
+    try:
+        table = read_table(folder / f"{name}.dat", 4)
+    except DataError as error:
+        raise CalibrationError(str(error)) from None
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def strong_offset(folder, fcode, f_ac):
+    """Strong oscillation on transistors against the AC resonance at the same setting, in %."""
+    time, tank, _ = transient_deck(folder, f"strong_f{fcode}", fcode, strong_setting(), STRONG_SPAN[1], "2p")
+    return 100.0 * (oscillation_frequency(time, tank, STRONG_SPAN) / f_ac - 1.0)
+
+
+def grows(folder, fcode, half_units, vdd):
+    """The controller's test on transistors: divider edges late in the window after a kick."""
+    start, end = late_window()
+    time, _, clock = transient_deck(folder, f"detect_f{fcode}_s{half_units}", fcode, Setting(half_units),
+                                    f"{KICK_AT + end:.4g}", "4p", divider=True)
+    return rising_edges(time, clock, (KICK_AT + start, KICK_AT + end), vdd / 2) > 0
+
+
+# ---------------------------------------------------------------- controller
+
+def tank_table(path, strong, offset_pct, thresholds, detection):
+    """The behavioural tank's table: oscillation frequency and detected threshold by bank code."""
+    lines = ["# fcode  f_osc_hz  s_threshold"]
+    for fcode in range(BANK_MAX + 1):
+        lines.append(f"{fcode}  {strong[fcode] * (1 + offset_pct / 100):.6e}  {thresholds[fcode] + detection:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def controller(folder, table):
+    """One calibration of the RTL against a table, in Icarus."""
+    try:
+        return logic.chain(folder, table)
+    except logic.LogicError as error:
+        raise CalibrationError(f"controller run: {error}") from None
+
+
+# ---------------------------------------------------------------- filter at the chosen codes
+
+def ring_deck(folder, fcode, qcode):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    text = (Path(ROOT / "benches" / "ring.sp").read_text()
+            .replace(".include ../trim/codes.spice",
+                     f".include {header}\n.include {netlist}\n"
+                     f".param fcode_rec = {fcode}\n.param qcode_rec = {qcode}\n.param qcode_high_rec = 0")
+            .replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}"))
+    path = folder / "ring_cal.sp"
+    path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / "ring_cal.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise CalibrationError("ring run failed, see ring_cal.log")
+    figures = {}
+    for label, name in (("code", "ring_code.dat"), ("next", "ring_next.dat")):
+        table = read_table(folder / name, 2)
+        kick, decay, late = ringdown.ring(table[:, 0], table[:, 1])
+        figures[label] = (decay, 1e3 * late)
+    return figures
+
+
+# ---------------------------------------------------------------- record
+
+def read_record(path=RECORD):
+    """Recorded transistor figures by corner: offset, final bank, detected setting and its tests."""
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = dict(field.split("=", 1) for field in line.split())
+        try:
+            found[fields["corner"]] = {"fcode": int(fields["fcode"]), "offset_pct": float(fields["offset_pct"]),
+                                       "detected": int(fields["detected"]), "ac": float(fields["ac"])}
+        except (KeyError, ValueError) as error:
+            raise CalibrationError(f"{path}: unreadable line '{line}' ({error})") from None
+    return found
+
+
+def recorded_corner(corner):
+    records = read_record()
+    if corner not in records:
+        raise CalibrationError(f"no recorded calibration figures for {corner} in {RECORD.name}")
+    return records[corner]
+
+
+def record_line(corner, figures):
+    return " ".join([f"corner={corner}"] + [f"{key}={value}" for key, value in figures.items()])
+
+
+# ---------------------------------------------------------------- benches
+
+def corner_context():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    return folder, os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+
+
+def filter_at(tank, fcode, qcode):
+    resonance = tank.sweep(fcode, Setting(2 * qcode), "1601 2.0g 2.8g")
+    return resonance
+
+
+def chain():
+    """The calibration at one corner: AC tables, recorded transistor figures confirmed,
+    the controller in Icarus, then the filter on transistors at the codes it chose."""
+    folder, corner, vdd = corner_context()
+    record = recorded_corner(corner)
+    final = record["fcode"]
+
+    tank = Tank(folder)
+    try:
+        strong, thresholds = ac_tables(tank, final)
+        detection = record["detected"] - thresholds[final]
+        table = folder / "tank_table.txt"
+        tank_table(table, strong, record["offset_pct"], spread(thresholds), detection)
+        result = controller(folder, table)
+        if result["cal_fail"]:
+            raise CalibrationError(f"the controller ended in cal_fail at {corner}")
+        chosen = filter_at(tank, result["fcode_cal"], result["qcode_cal"])
+    finally:
+        tank.close()
+    rings = ring_deck(folder, result["fcode_cal"], result["qcode_cal"])
+
+    print(f"cal_fcode = {result['fcode_cal']}")
+    print(f"cal_qcode = {result['qcode_cal']}")
+    print(f"cal_threshold = {result['threshold']}")
+    print(f"cal_f0_ghz = {chosen.f0_hz / 1e9:.6g}")
+    print(f"cal_q_enh = {chosen.q:.4g}")
+    print(f"cal_gain_db = {chosen.gain_db:.4g}")
+    print(f"cal_ring_code_db = {rings['code'][0]:.4g}")
+    print(f"cal_ring_next_db = {rings['next'][0]:.4g}")
+    print(f"cal_late_next_mv = {rings['next'][1]:.4g}")
+    print(f"cal_cycles = {result['cal_cycles']}")
+    print(f"cal_controller_failures = {result['failures']}")
+    print(f"cal_bank_match = {int(result['fcode_cal'] == final)}")
+    return 0
+
+
+def confirm():
+    """The recorded transistor figures that the chain uses, repeated on the netlist judged:
+    the strong oscillation's offset and the detected threshold at the final bank code."""
+    folder, corner, vdd = corner_context()
+    record = recorded_corner(corner)
+    final = record["fcode"]
+    tank = Tank(folder)
+    try:
+        f_ac = tank.sweep(final, strong_setting()).f0_hz
+    finally:
+        tank.close()
+    with ThreadPoolExecutor(3) as pool:
+        offset = pool.submit(strong_offset, folder, final, f_ac)
+        at_detected = pool.submit(grows, folder, final, record["detected"], vdd)
+        below = pool.submit(grows, folder, final, record["detected"] - 1, vdd)
+        offset, at_detected, below = offset.result(), at_detected.result(), below.result()
+    print(f"confirm_offset_pct = {offset:.4g}")
+    print(f"confirm_grows_at = {int(at_detected)}")
+    print(f"confirm_grows_below = {int(below)}")
+    print(f"confirm_match = {int(abs(offset - record['offset_pct']) <= OFFSET_MATCH and at_detected and not below)}")
+    return 0
+
+
+def boundary(tests):
+    """Lowest setting that grows where the setting below it was run and did not."""
+    return min((s for s, grew in tests.items() if grew and tests.get(s - 1) is False), default=None)
+
+
+def detection(folder, fcode, ac, vdd, workers=WORKERS, batches=4):
+    """The detected threshold at one bank code, from settings run in parallel batches.
+
+    The divider reads a decaying tank as growing until it falls below its
+    sensitivity, so the detected threshold lies a little below the AC one, and
+    the first batch starts there.
+    """
+    tests = {}
+    batch = [s for s in range(int(np.floor(ac)) - workers + 1, int(np.floor(ac)) + 1) if 0 < s <= SETTING_MAX]
+    for _ in range(batches):
+        with ThreadPoolExecutor(workers) as pool:
+            tests.update(zip(batch, pool.map(lambda s: grows(folder, fcode, s, vdd), batch)))
+        found = boundary(tests)
+        if found is not None:
+            return found, tests
+        edge = min(tests) if all(tests.values()) else max(tests) + 1
+        batch = [s for s in (range(edge - workers, edge) if all(tests.values()) else range(edge, edge + workers))
+                 if 0 < s <= SETTING_MAX]
+        if not batch:
+            break
+    raise CalibrationError(f"no detected threshold near the AC one ({ac:.2f}) at bank code {fcode}")
+
+
+def transients():
+    """Transistor figures too long for CI: the strong oscillation's offset at the final bank
+    code, the detected threshold there, and Q against the tail code for the map."""
+    folder, corner, vdd = corner_context()
+    guess = recorded(int(os.environ["SIGNOFF_CORNER_ID"]))["fcode"]
+    tank = Tank(folder)
+    try:
+        strong, thresholds = ac_tables(tank, guess)
+        offset = strong_offset(folder, guess, strong[guess])
+        table = folder / "tank_table.txt"
+        tank_table(table, strong, offset, spread(thresholds), 0.0)
+        result = controller(folder, table)
+        if result["cal_fail"]:
+            raise CalibrationError(f"the controller ended in cal_fail at {corner}")
+        final = result["fcode_cal"]
+        if final != guess:
+            centre = tank.sweep(final, Setting(0)).f0_hz
+            thresholds[final] = threshold(lambda s: tank.inverse_q(final, s, centre))
+            offset = strong_offset(folder, final, strong[final])
+        tail_q = []
+        for code in range(TAIL_MAX + 1):
+            try:
+                tail_q.append(tank.sweep(final, Setting(2 * code), "801 2.0g 2.8g").q)
+            except ExtractionError:
+                tail_q.append(float("-inf"))
+        f_filter = tank.sweep(final, Setting(2 * recorded(int(os.environ["SIGNOFF_CORNER_ID"]))["qcode"]),
+                              "1601 2.0g 2.8g").f0_hz
+    finally:
+        tank.close()
+
+    ac = thresholds[final]
+    detected, tests = detection(folder, final, ac, vdd)
+    osc_hz = strong[final] * (1 + offset / 100)
+    figures = {"fcode": final, "offset_pct": f"{offset:.4f}", "detected": detected, "ac": f"{ac:.3f}",
+               "filter_offset_pct": f"{100 * (osc_hz / f_filter - 1):.4f}",
+               "tests": ",".join(f"{s}:{int(grew)}" for s, grew in sorted(tests.items())),
+               "tail_q": ",".join(f"{q:.4g}" for q in tail_q)}
+    print(f"record: {record_line(corner, figures)}")
+    print(f"detected = {detected}")
+    return 0
+
+
+def record(configs, jobs):
+    """Run the transient bench at every corner of the configurations and write the record."""
+    lines = []
+    for config in configs:
+        out = ROOT / "build" / "work" / f"calibration_{Path(config).stem}"
+        run = subprocess.run(["signoff", "sim", config, "cal_record", "--samples", "0", "-j", str(jobs),
+                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
+        for name, _ in config_corners(config):
+            log = out / "spec" / "cal_record" / name / "command.log"
+            found = re.search(r"^record: (.*)$", log.read_text() if log.exists() else "", re.MULTILINE)
+            if not found:
+                raise CalibrationError(f"no record from {name}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+            lines.append(found[1])
+            print(f"{name}: {found[1]}", flush=True)
+    RECORD.write_text("\n".join([
+        "# ------------------------------------------------------------------------------",
+        "# calibration.txt      recorded transistor figures of the calibration",
+        "# ------------------------------------------------------------------------------",
+        "# Generated by qlc/calibrate.py (make calibration) on the extracted core. Do not edit.",
+        "# offset_pct: strong oscillation against the AC resonance at the strong setting",
+        "# detected: lowest setting (half units) at which the divider still toggles late",
+        "# tests: settings run and whether the tank grew; tail_q: Q at each tail code",
+        *lines]) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m qlc.calibrate")
+    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "record"])
+    parser.add_argument("--config", action="append")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    if args.action == "record":
+        record(args.config or ["signoff/qlc_bandpass.toml", "signoff/qlc_crossings.toml"], args.jobs)
+        return 0
+    return {"chain": chain, "confirm": confirm, "transients": transients}[args.action]()
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (CalibrationError, TrimError, ExtractionError, ringdown.RingError, DataError, KeyError, OSError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        sys.exit(1)
