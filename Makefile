@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 JOBS    := 4
 
 .PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
-        model datasheet rtl flow calibration
+        model datasheet rtl flow calibration cal-temperature
 
 all: check
 
@@ -58,6 +58,10 @@ flow:
 # corner and crossing, into trim/calibration.txt.
 calibration: layout
 	$(PYTHON) -m qlc.calibrate record --jobs $(JOBS)
+
+# Codes calibrated at 27 C, held at -40 C and 85 C, and calibrated again there.
+cal-temperature: layout
+	$(PYTHON) -m qlc.records cal-temperature --jobs $(JOBS)
 
 # ---------------------------------------------------------------- model and datasheet
 # The model's tables come from the model bench at every corner and over

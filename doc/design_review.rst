@@ -8,7 +8,8 @@ Design review
 The plan was reviewed before any circuit work by readers who saw only the
 specification, the plan and the locked limits, and again after the first
 filter, with its measurements, by a reader who had no part in it (findings
-R12 to R20). Each finding below names the
+R12 to R20), and once more before the calibration mode (findings R21 to R29).
+Each finding below names the
 failing case they worked through, its severity, the fix taken into the plan
 and the test or run that covers it.
 
@@ -184,3 +185,76 @@ and the test or run that covers it.
      - minor
      - A second bank pass at the chosen tail code, then the tail code again.
      - The trim bench prints ``f0_error_pct`` at every corner.
+   * - R21
+     - The threshold moves with the bank code, so a threshold found at a
+       middle bank code and mapped at the recorded one gives Q = 40.8 at
+       ss_cold and 48.1 at ss_hot, and an empty count read as "frequency
+       low" ends the bank search 1.8 to 3.9% high.
+     - blocker
+     - f0 first, counted at the strong setting (the whole DAC, the 16-unit
+       extension and 16 strong units) far above threshold at every bank code,
+       then the threshold at the final bank code. An empty window ends in
+       ``cal_fail``.
+     - The calibrate bench (rows ``cal_f0``, ``cal_q``, ``cal_ring_code``,
+       ``cal_ring_next``) at every locked corner and crossing, and the
+       planted fault ``cal_threshold_middle_bank``, which must fail
+       ``cal_q``. The testbench's tables and its empty-window case.
+   * - R22
+     - A divider that needs 60 mV reads the large-signal threshold, 1 to 8
+       units high at the cold corners, where the map tolerates 0.3 code.
+     - major
+     - A kick of 12 to 25 mV through two small MIMs, a divider that toggles
+       from about a millivolt on the tank, and a late window of the
+       controller's own timing. The detected threshold is judged on
+       transistors with the divider in the run, and the map is fitted on
+       detected thresholds.
+     - ``make calibration`` records the detection at settings about the AC
+       threshold at every corner and crossing (``trim/calibration.txt``), and
+       the cal_confirm bench repeats the two settings about the recorded one
+       (row ``cal_record_match``). The divider bench's quiet-tank row.
+   * - R23
+     - A stopped reference leaves the tank over-enhanced, a reset with
+       ``code_sel`` on the calibrated codes takes the filter to code 0, and
+       sampling the divided clock in the reference domain makes a
+       calibration last 1.3 ms.
+     - major
+     - Every cal-mode enable is the AND of its state with ``cal``, ``rst_n``
+       and the reference-alive detector. ``code_sel`` takes the calibrated
+       codes only while a valid bit is set. Every wait on the divided clock
+       has a time-out, and the count runs in the divided domain.
+     - The controller's testbench (row ``controller_failures``), which stops
+       each clock and pulses ``rst_n`` and drops ``cal`` in every state, and
+       the planted fault ``cal_enables_without_ref_alive``. The refdet bench
+       at every corner. Row ``controller_time``.
+   * - R24
+     - Power-down cannot pull the tank low.
+     - major
+     - Belongs to the drawing of the whole filter, which is not built yet.
+     - Listed in ``signoff/pending``.
+   * - R25
+     - A wake-up row at the top code fails by design.
+     - major
+     - Belongs to the drawing of the whole filter, which is not built yet.
+     - Listed in ``signoff/pending``.
+   * - R26
+     - The bias block's resistors are not at the kit's fixed widths.
+     - minor
+     - Belongs to the drawing of the whole filter, which is not built yet.
+     - Listed in ``signoff/pending``.
+   * - R27
+     - The input stage's split sinks cost 1.6 to 2.5 dB of noise figure.
+     - minor
+     - Belongs to the drawing of the whole filter, which is not built yet.
+     - Listed in ``signoff/pending``.
+   * - R28
+     - The drawing script does not mirror the blocks.
+     - minor
+     - Belongs to the drawing of the whole filter, which is not built yet.
+     - Listed in ``signoff/pending``.
+   * - R29
+     - ``make sim`` asked for the drawn core's GDS, which only ``make
+       layout`` wrote, so the README's main job failed on a fresh clone.
+     - minor
+     - ``make sim`` draws the core first.
+     - ``.ci/run`` runs ``make sim`` on its clean clone before ``make
+       check``.

@@ -15,7 +15,7 @@ import numpy as np
 
 from qlc import logic, ringdown
 from qlc.qextract import ExtractionError, extract, read_wrdata
-from qlc.trim import BANK_MAX, F_TARGET, ROOT, TAIL_MAX, Spice, TrimError, config_corners, deck, recorded
+from qlc.trim import BANK_MAX, F_TARGET, Q_TARGET, ROOT, TAIL_MAX, Spice, TrimError, config_corners, deck, recorded, signoff_sim
 from qlc.wrdata import DataError, read_table
 
 RECORD       = ROOT / "trim" / "calibration.txt"
@@ -78,9 +78,9 @@ def strong_setting():
 class Tank:
     """The filter in one ngspice process, stepped through bank codes and tail settings."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, name="calibrate"):
         self.folder = folder
-        self.spice = Spice(deck(folder, "calibrate"), folder)
+        self.spice = Spice(deck(folder, name), folder)
 
     def sweep(self, fcode, setting, band="801 1.9g 3.0g"):
         name = f"ac_f{fcode}_s{setting.half_units}{'_strong' if setting.strong else ''}.dat"
@@ -177,6 +177,15 @@ def rising_edges(time, clock, span, level):
     return int(np.count_nonzero((time[rising] >= span[0]) & (time[rising] <= span[1])))
 
 
+def batch(folder, name, text):
+    """One ngspice run of a deck written into the run folder, with its log beside it."""
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"\berror\b", run.stdout + run.stderr, re.IGNORECASE):
+        raise CalibrationError(f"{name}: ngspice failed, see {name}.log")
+
+
 def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=False):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     pins = "\n".join(f".param {key} = {value}" for key, value in setting.pins().items())
@@ -193,12 +202,7 @@ def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=
             f"tran {step} {stop} 0 {step}\n"
             "let tank = v(xdut.tankp) - v(xdut.tankn)\n"
             f"wrdata {name}.dat tank v(div_clk)\n.endc\n.end\n")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"\berror\b", run.stdout + run.stderr, re.IGNORECASE):
-        raise CalibrationError(f"{name}: ngspice failed, see {name}.log")
+    batch(folder, name, text)
     try:
         table = read_table(folder / f"{name}.dat", 4)
     except DataError as error:
@@ -247,12 +251,7 @@ def ring_deck(folder, fcode, qcode):
                      f".include {header}\n.include {netlist}\n"
                      f".param fcode_rec = {fcode}\n.param qcode_rec = {qcode}\n.param qcode_high_rec = 0")
             .replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}"))
-    path = folder / "ring_cal.sp"
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "ring_cal.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise CalibrationError("ring run failed, see ring_cal.log")
+    batch(folder, "ring_cal", text)
     figures = {}
     for label, name in (("code", "ring_code.dat"), ("next", "ring_next.dat")):
         table = read_table(folder / name, 2)
@@ -392,7 +391,8 @@ def transients():
     """Transistor figures too long for CI: the strong oscillation's offset at the final bank
     code, the detected threshold there, and Q against the tail code for the map."""
     folder, corner, vdd = corner_context()
-    guess = recorded(int(os.environ["SIGNOFF_CORNER_ID"]))["fcode"]
+    codes = recorded(int(os.environ["SIGNOFF_CORNER_ID"]))
+    guess = codes["fcode"] if codes["fcode"] >= 0 else BANK_MAX // 2
     tank = Tank(folder)
     try:
         strong, thresholds = ac_tables(tank, guess)
@@ -413,8 +413,9 @@ def transients():
                 tail_q.append(tank.sweep(final, Setting(2 * code), "801 2.0g 2.8g").q)
             except ExtractionError:
                 tail_q.append(float("-inf"))
-        f_filter = tank.sweep(final, Setting(2 * recorded(int(os.environ["SIGNOFF_CORNER_ID"]))["qcode"]),
-                              "1601 2.0g 2.8g").f0_hz
+        # The filter's f0 at the code nearest Q = 31.6, against which the count's offset is set.
+        working = min(range(TAIL_MAX + 1), key=lambda code: abs(tail_q[code] - Q_TARGET))
+        f_filter = tank.sweep(final, Setting(2 * working), "1601 2.0g 2.8g").f0_hz
     finally:
         tank.close()
 
@@ -431,28 +432,39 @@ def transients():
 
 
 def record(configs, jobs):
-    """Run the transient bench at every corner of the configurations and write the record."""
-    lines = []
-    for config in configs:
+    """Run the transient bench at every corner of the configurations and write the record.
+
+    Corners recorded before and not run now keep their lines.
+    """
+    lines = {}
+    if RECORD.exists():
+        lines = {line.split()[0][len("corner="):]: line for line in RECORD.read_text().splitlines()
+                 if line.startswith("corner=")}
+    def run(config):
         out = ROOT / "build" / "work" / f"calibration_{Path(config).stem}"
-        run = subprocess.run(["signoff", "sim", config, "cal_record", "--samples", "0", "-j", str(jobs),
-                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
+        return out, signoff_sim(config, ["cal_record"], out, "--samples", "0", "-j", str(jobs))[0]
+
+    # The configurations run side by side, since each corner's detection is long.
+    with ThreadPoolExecutor(len(configs)) as pool:
+        finished = list(pool.map(run, configs))
+    for config, (out, stdout) in zip(configs, finished):
         for name, _ in config_corners(config):
             log = out / "spec" / "cal_record" / name / "command.log"
             found = re.search(r"^record: (.*)$", log.read_text() if log.exists() else "", re.MULTILINE)
             if not found:
-                raise CalibrationError(f"no record from {name}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-            lines.append(found[1])
-            print(f"{name}: {found[1]}", flush=True)
+                raise CalibrationError(f"no record from {name}:\n{stdout[-3000:]}")
+            lines[name] = found[1]
     RECORD.write_text("\n".join([
         "# ------------------------------------------------------------------------------",
         "# calibration.txt      recorded transistor figures of the calibration",
         "# ------------------------------------------------------------------------------",
         "# Generated by qlc/calibrate.py (make calibration) on the extracted core. Do not edit.",
-        "# offset_pct: strong oscillation against the AC resonance at the strong setting",
-        "# detected: lowest setting (half units) at which the divider still toggles late",
-        "# tests: settings run and whether the tank grew; tail_q: Q at each tail code",
-        *lines]) + "\n")
+        "# offset_pct: strong oscillation against the AC resonance at the strong setting, %",
+        "# detected: lowest setting, in half units, at which the divider still toggles late",
+        "# ac: AC threshold at the same bank code; filter_offset_pct: strong oscillation",
+        "# against the filter's f0 at the recorded tail code; tests: settings run and",
+        "# whether the tank grew; tail_q: Q_enh at each tail code",
+        *lines.values()]) + "\n")
 
 
 def main(argv):

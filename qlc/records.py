@@ -5,14 +5,15 @@
 import argparse
 import csv
 import math
+import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from qlc import calibrate, trim
 from qlc.qextract import ExtractionError, extract, read_wrdata
 from qlc.model import spread as spread_pairs
 from qlc.trim import TABLES, netlist_kind, simple_table
@@ -47,9 +48,8 @@ def printed(stdout):
 
 def simulate(config, benches, out, *options):
     """One signoff sim in its own run folder."""
-    command = ["signoff", "sim", config, *benches, "--out", str(ROOT / "build" / "work" / out), *options]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=4 * 3600)
-    return (*printed(run.stdout), " ".join(command).replace(str(ROOT) + "/", ""))
+    stdout, command = trim.signoff_sim(config, benches, ROOT / "build" / "work" / out, *options)
+    return (*printed(stdout), command)
 
 
 def write(name, target, heading, lines, command):
@@ -172,6 +172,86 @@ def crossings(jobs):
            "recorded codes. A bench that did not print a figure shows failed.", "",
            *simple_table(cells), "", "The rows of that configuration, as the run judged them:", "", *verdicts],
           command)
+
+
+# ---------------------------------------------------------------- calibration over temperature
+
+TEMPERATURE_CONFIG = "signoff/records/qlc_temperature.toml"
+PROCESSES          = ("tt", "ss", "ff")
+ENDS               = (("m40", -40), ("85", 85))
+Q_BAND             = (25.0, 40.0)
+
+
+def held(folder, fcode, qcode):
+    """The filter at another temperature's codes, in a calibrate run's own folder and header."""
+    saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
+    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
+    try:
+        tank = calibrate.Tank(folder, "held")
+        try:
+            return tank.sweep(fcode, calibrate.Setting(2 * qcode), "1601 2.0g 2.8g")
+        finally:
+            tank.close()
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
+def band_edges(points):
+    """Temperatures about 27 C where Q, linear in 1/Q between the points, leaves its band."""
+    temps = [temp for temp, _ in points]
+    inverse = [1 / q for _, q in points]
+    edges = []
+    for limit in (1 / Q_BAND[0], 1 / Q_BAND[1]):
+        for (t1, y1), (t2, y2) in zip(zip(temps, inverse), zip(temps[1:], inverse[1:])):
+            if (y1 - limit) * (y2 - limit) < 0:
+                edges.append(t1 + (limit - y1) * (t2 - t1) / (y2 - y1))
+    return edges
+
+
+def cal_temperature(jobs):
+    calibrate.record([TEMPERATURE_CONFIG], jobs)
+    figures, rows, command = simulate(TEMPERATURE_CONFIG, ["calibrate"], "record_cal_temperature",
+                                      "--samples", "0", "-j", str(jobs))
+    runs = ROOT / "build" / "work" / "record_cal_temperature" / "spec" / "calibrate"
+    cells = [["process", "temp (C)", "codes", "f0 (GHz)", "Q_enh", "recalibrated", "f0 (GHz)", "Q_enh",
+              "ring next (dB)"]]
+    spans = []
+    for process in PROCESSES:
+        base = figures.get(("calibrate", f"{process}_27"))
+        if not isinstance(base, dict):
+            raise RecordError(f"the calibration at {process}, 27 C gave no codes: {base}")
+        codes = (int(base["cal_fcode"]), int(base["cal_qcode"]))
+        points = [(27, base["cal_q_enh"])]
+        for label, temp in ENDS:
+            again = figures.get(("calibrate", f"{process}_{label}"))
+            if not isinstance(again, dict):
+                raise RecordError(f"the calibration at {process}, {temp} C failed: {again}")
+            fixed = held(runs / f"{process}_{label}", *codes)
+            points.append((temp, fixed.q))
+            cells.append([process, str(temp), f"{codes[0]}/{codes[1]}", number(fixed.f0_hz / 1e9, 5),
+                          number(fixed.q), f"{int(again['cal_fcode'])}/{int(again['cal_qcode'])}",
+                          number(again["cal_f0_ghz"], 5), number(again["cal_q_enh"]),
+                          number(again["cal_ring_next_db"])])
+        cells.append([process, "27", f"{codes[0]}/{codes[1]}", number(base["cal_f0_ghz"], 5),
+                      number(base["cal_q_enh"]), "", "", "", number(base["cal_ring_next_db"])])
+        edges = band_edges(sorted(points))
+        low = max([edge for edge in edges if edge < 27], default=-40)
+        high = min([edge for edge in edges if edge > 27], default=85)
+        spans.append(f"- {process}: Q_enh stays between 25 and 40 at the 27 C codes from "
+                     f"{low:.0f} C to {high:.0f} C, linear in 1/Q between the three points.")
+    verdicts = [f"- {name}: {text}" for name, text in rows]
+    write("cal_temperature", "cal-temperature", "Calibration over temperature",
+          ["Codes calibrated at 27 C and 1.8 V for each process, the filter at -40 C and",
+           "85 C with those codes, and the calibration run again at each end. Every",
+           f"figure is an AC or ring-down run on the {netlist_kind(TEMPERATURE_CONFIG)} netlists, at the codes",
+           "that the controller's RTL chose against the tank tables of that corner.", "",
+           *simple_table(cells), "", *spans, "", "The rows of that configuration, as the run judged them:", "",
+           *verdicts], command)
 
 
 # ---------------------------------------------------------------- model
@@ -356,7 +436,8 @@ def results():
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.records")
-    parser.add_argument("record", choices=["mismatch", "bank", "iip3", "crossings", "model", "results"])
+    parser.add_argument("record", choices=["mismatch", "bank", "iip3", "crossings", "model", "results",
+                                           "cal-temperature"])
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
@@ -370,6 +451,8 @@ def main(argv):
         model(args.jobs)
     elif args.record == "results":
         results()
+    elif args.record == "cal-temperature":
+        cal_temperature(args.jobs)
     else:
         crossings(args.jobs)
     return 0

@@ -243,23 +243,34 @@ def netlist_kind(config):
     return "extracted core" if re.search(r"^layout\s*=", text, re.MULTILINE) else "schematic"
 
 
+def signoff_sim(config, benches, out, *options):
+    """signoff sim, with each corner's line shown as it comes as the make target's progress."""
+    command = ["signoff", "sim", config, *benches, "--out", str(out), *options]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if re.match(r"^(\w+) [\w.=-]+: ", line) and not line.startswith("row "):
+            print(line.rstrip(), flush=True)
+    process.wait()
+    return "".join(lines), " ".join(command).replace(str(ROOT) + "/", "")
+
+
 def record(config, jobs):
     netlist = netlist_kind(config)
     table, notes = read_record()
     out = ROOT / "build" / "work" / f"trim_{Path(config).stem}"
-    run = subprocess.run(["signoff", "sim", config, "trim", "--samples", "0", "-j", str(jobs), "--out", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    stdout, _ = signoff_sim(config, ["trim"], out, "--samples", "0", "-j", str(jobs))
     sweeps = {}
     for name, corner_id in config_corners(config):
         # A missed trim_match row makes the run exit 1, which is the point of recording anew.
-        match = re.search(rf"^trim {name}: (.*)$", run.stdout, re.MULTILINE)
+        match = re.search(rf"^trim {name}: (.*)$", stdout, re.MULTILINE)
         if not match:
-            raise TrimError(f"trim search failed at {name}:\n{run.stdout}{run.stderr}")
+            raise TrimError(f"trim search failed at {name}:\n{stdout}")
         figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", match[1]))
         table[corner_id] = {key: int(float(figures[key])) for key in NAMES}
         notes[corner_id] = (name, netlist)
         sweeps[name] = tail_q(out / "spec" / "trim" / name, table[corner_id]["fcode"])
-        print(f"{name}: {match[1]}")
     write_record(table, notes)
     write_sweeps(sweeps, config, netlist)
 

@@ -54,3 +54,16 @@ def test_results_without_a_signoff_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "VALUES", tmp_path / "values.csv")
     with pytest.raises(records.RecordError):
         records.results()
+
+
+# ---------------------------------------------------------------- calibration over temperature
+
+def test_band_edges_of_a_drifting_q():
+    # 1/Q from 1/82.7 at -40 C to 1/22.4 at 85 C, through 1/31.6 at 27 C
+    low, high = sorted(records.band_edges([(-40, 82.7), (27, 31.6), (85, 22.4)]))
+    assert low == pytest.approx(27 - 67 * (1 / 31.6 - 1 / 40) / (1 / 31.6 - 1 / 82.7), rel=1e-9)
+    assert high == pytest.approx(27 + 58 * (1 / 25 - 1 / 31.6) / (1 / 22.4 - 1 / 31.6), rel=1e-9)
+
+
+def test_band_edges_inside_the_band_are_none():
+    assert records.band_edges([(-40, 30.0), (27, 31.6), (85, 33.0)]) == []
