@@ -37,9 +37,10 @@ xext_13  tail  en_ext  nbias  ncas  vss  qlc_cal_unit
 xext_14  tail  en_ext  nbias  ncas  vss  qlc_cal_unit
 xext_15  tail  en_ext  nbias  ncas  vss  qlc_cal_unit
 
-* strong group, 16 units in one device each
-xm_strong_sw   tail         en_strong  strong_cas   vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=4   ad=2.32  as=3.48   pd=17.16  ps=25.74   ; 16 unit switches
-xm_strong_cas  strong_cas   ncas       strong_sink  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5   nf=16  ad=5.8   as=6.525  pd=44.64  ps=50.22   ; 16 unit cascodes
-xm_strong_snk  strong_sink  nbias      vss          vss  sky130_fd_pr__nfet_01v8  w=80  l=1     nf=16  ad=11.6  as=13.05  pd=84.64  ps=95.22   ; 16 unit sinks
+* strong group, 32 units, one wide device a stage
+* Far above threshold at every bank code, so the count never meets a quiet tank.
+xm_strong_sw   tail         en_strong  strong_cas   vss  sky130_fd_pr__nfet_01v8  w=32   l=0.15  nf=8   ad=4.64  as=5.8    pd=34.32   ps=42.9    ; 32 unit switches
+xm_strong_cas  strong_cas   ncas       strong_sink  vss  sky130_fd_pr__nfet_01v8  w=80   l=0.5   nf=32  ad=11.6  as=12.325 pd=89.28   ps=94.86   ; 32 unit cascodes
+xm_strong_snk  strong_sink  nbias      vss          vss  sky130_fd_pr__nfet_01v8  w=160  l=1     nf=32  ad=23.2  as=24.65  pd=169.28  ps=179.86  ; 32 unit sinks
 
 .ends qlc_cal_tail

@@ -303,3 +303,60 @@ landed design (15.5 dB at ss_hot). Attempt 1 costs no linearity and gains
 1.6 to 2.5 dB. It is the step to take when the input stage is next drawn,
 because it needs the stage's sinks rewired to one tail node in the layout
 and the trim recorded again on the extraction.
+
+22 Strong setting too weak at the hot corners
+=============================================
+
+The first strong setting was the whole DAC, the 16-unit extension and 16
+more units, 51.5 units above nothing. At ss_hot the AC runs of the extracted
+core gave Q = -54.6 at bank code 16 and +947 at code 31, so the tank did not
+oscillate at the top of the bank, where a count would have read an empty
+window. The strong group became 32 units, which gives Q = -87.6 at bank
+code 31 at ss_hot and a growing tank at both ends of the bank at every
+corner (rows ``strong_swing_code0`` to ``strong_growth_code31``). The larger
+current widens the tank swing at the cold corners (0.97 V differential at
+ss_cold and 0.88 V at ff_cold), where the oscillation ran 0.14% and 0.42%
+above the filter's f0 at its recorded codes, while ss_hot ran 0.36% below it
+(transients at the recorded bank code on the extracted core, before the kick
+and the divider were added). With 16 units the spread was 0.67% instead of
+0.78%, which does not pay for a dead count at ss_hot. The count's target
+takes the mean offset, and the spread adds to the bank step in the
+calibrated f0.
+
+23 Late window shorter than its synchroniser
+============================================
+
+With the late window shortened to LATE_START = 7 and TEST_END = 8 to save
+transient time, every calibration of the controller's testbench failed,
+because the edge flag's clear is released LATE_START cycles after the kick
+and the flag reaches the controller through two flops, so edges are seen only
+from LATE_START to TEST_END - 1. The window is now LATE_START = 6 and
+TEST_END = 9 (edges from 188 to 250 ns after the kick, about 460 to 610 tank
+cycles), and the chain's transients read the divider over exactly that
+span.
+
+24 Kick against the supply and the MIM corner
+=============================================
+
+The kick was first budgeted at 15 to 25 mV differential with at most 10 fF
+on each tank node. Two 2 by 2 um MIMs driven from the rails give 12.3 mV at
+the three 1.62 V corners with low passives and load each node by 11.2 fF at
+the five corners with high passives, because the supply spans 1.22 times and
+the plate's capacitance 1.50 times (edge growth included) against the 1.67
+of the window. Nothing depends on the kick's exact size, since the
+threshold is detected against the divider's own sensitivity and fitted as
+detected, so the budget became 12 to 25 mV and 12 fF (rows ``kick_rise``,
+``kick_fall`` and ``kick_load``). With the kick and the divider on the tank
+f0 fell by 0.27% at tt, which moved the recorded codes at tt, ff_cold and
+every crossing, so ``make trim`` and ``make crossings`` were run again.
+
+25 Divider far more sensitive than the kick
+===========================================
+
+The divider toggles from well below a millivolt on the tank, so a decaying
+tank keeps it running long after the kick. At tt a setting 1.2 half units
+below the AC threshold (Q near 380) still gave divider edges 200 ns after a
+19 mV kick, with 0.38 mV left on the tank. The detected threshold therefore
+lies two to three half units below the AC one. This is the detection's
+offset that the review expected, and the map is fitted on the detected
+thresholds (``trim/calibration.txt``), not on the AC ones.

@@ -28,9 +28,15 @@ STRONG_SPAN  = (25e-9, 45e-9)
 OFFSET_MATCH = 0.05          # % between the recorded and the repeated strong-oscillation offset
 NEAR_BANDS   = ((0.90, 1.06), (0.975, 1.005))
 WORKERS      = 3             # ngspice processes a corner runs at once for its transients
+DETECTION_BELOW = 4          # first detection setting below the AC threshold, half units
+ABOVE_RANGE  = SETTING_MAX + 1.0    # threshold of a bank code whose tank never grows
 
 
 class CalibrationError(Exception):
+    pass
+
+
+class AboveRange(CalibrationError):
     pass
 
 
@@ -124,7 +130,7 @@ def threshold(inverse_q, low=0, high=SETTING_MAX):
     if at(low) <= 0:
         raise CalibrationError(f"the tank is unstable at setting {low}")
     if at(high) > 0:
-        raise CalibrationError(f"the tank is still stable at setting {high}")
+        raise AboveRange(f"the tank is still stable at setting {high}")
     while high - low > 1:
         middle = (low + high) // 2
         if at(middle) > 0:
@@ -135,13 +141,23 @@ def threshold(inverse_q, low=0, high=SETTING_MAX):
 
 
 def ac_tables(tank, final=None):
-    """Strong-setting resonance at every bank code, and the AC threshold at the anchors."""
+    """Strong-setting resonance at every bank code, and the AC threshold at the anchors.
+
+    At the hot corners the threshold passes the top setting at the upper bank
+    codes. There it is held as ABOVE_RANGE, a tank that never grows, except at
+    the final bank code, where the controller must find it.
+    """
     strong = [tank.sweep(fcode, strong_setting()).f0_hz for fcode in range(BANK_MAX + 1)]
     codes = sorted(set(ANCHORS) | ({final} if final is not None else set()))
     thresholds = {}
     for fcode in codes:
         centre = tank.sweep(fcode, Setting(0)).f0_hz
-        thresholds[fcode] = threshold(lambda s: tank.inverse_q(fcode, s, centre))
+        try:
+            thresholds[fcode] = threshold(lambda s: tank.inverse_q(fcode, s, centre))
+        except AboveRange:
+            if fcode == final:
+                raise
+            thresholds[fcode] = ABOVE_RANGE
     return strong, thresholds
 
 
@@ -372,7 +388,8 @@ def detection(folder, fcode, ac, vdd, workers=WORKERS, batches=4):
     the first batch starts there.
     """
     tests = {}
-    batch = [s for s in range(int(np.floor(ac)) - workers + 1, int(np.floor(ac)) + 1) if 0 < s <= SETTING_MAX]
+    start = int(np.floor(ac)) - DETECTION_BELOW
+    batch = [s for s in range(start, start + workers) if 0 < s <= SETTING_MAX]
     for _ in range(batches):
         with ThreadPoolExecutor(workers) as pool:
             tests.update(zip(batch, pool.map(lambda s: grows(folder, fcode, s, vdd), batch)))
@@ -431,29 +448,40 @@ def transients():
     return 0
 
 
-def record(configs, jobs):
-    """Run the transient bench at every corner of the configurations and write the record.
+def record(configs, jobs, corners=None, collect=False):
+    """Run the transient bench at the corners of the configurations and write the record.
 
-    Corners recorded before and not run now keep their lines.
+    Corners recorded before and not run now keep their lines. With collect, the
+    last runs' folders are read again without simulating.
     """
     lines = {}
     if RECORD.exists():
         lines = {line.split()[0][len("corner="):]: line for line in RECORD.read_text().splitlines()
                  if line.startswith("corner=")}
+    suffix = "_" + "_".join(corners) if corners else ""
+
     def run(config):
-        out = ROOT / "build" / "work" / f"calibration_{Path(config).stem}"
-        return out, signoff_sim(config, ["cal_record"], out, "--samples", "0", "-j", str(jobs))[0]
+        out = ROOT / "build" / "work" / f"calibration_{Path(config).stem}{suffix}"
+        chosen = [name for name, _ in config_corners(config) if not corners or name in corners]
+        if collect or not chosen:
+            return out, ""
+        options = ["--corner", ",".join(chosen)] if corners else []
+        return out, signoff_sim(config, ["cal_record"], out, "--samples", "0", "-j", str(jobs), *options)[0]
 
     # The configurations run side by side, since each corner's detection is long.
     with ThreadPoolExecutor(len(configs)) as pool:
         finished = list(pool.map(run, configs))
+    missing = []
     for config, (out, stdout) in zip(configs, finished):
         for name, _ in config_corners(config):
+            if corners and name not in corners:
+                continue
             log = out / "spec" / "cal_record" / name / "command.log"
             found = re.search(r"^record: (.*)$", log.read_text() if log.exists() else "", re.MULTILINE)
-            if not found:
-                raise CalibrationError(f"no record from {name}:\n{stdout[-3000:]}")
-            lines[name] = found[1]
+            if found:
+                lines[name] = found[1]
+            elif not (collect and name in lines):
+                missing.append(name)
     RECORD.write_text("\n".join([
         "# ------------------------------------------------------------------------------",
         "# calibration.txt      recorded transistor figures of the calibration",
@@ -462,19 +490,66 @@ def record(configs, jobs):
         "# offset_pct: strong oscillation against the AC resonance at the strong setting, %",
         "# detected: lowest setting, in half units, at which the divider still toggles late",
         "# ac: AC threshold at the same bank code; filter_offset_pct: strong oscillation",
-        "# against the filter's f0 at the recorded tail code; tests: settings run and",
-        "# whether the tank grew; tail_q: Q_enh at each tail code",
+        "# against the filter's f0 at the tail code nearest Q = 31.6; tests: settings run",
+        "# and whether the tank grew; tail_q: Q_enh at each tail code",
         *lines.values()]) + "\n")
+    if missing:
+        raise CalibrationError(f"no record from {', '.join(missing)}; see their command.log")
+
+
+# ---------------------------------------------------------------- map and count target
+
+MAP_SHIFT = 6
+
+
+def read_tail_q(line):
+    fields = dict(field.split("=", 1) for field in line.split())
+    return int(fields["detected"]), [float(q) for q in fields["tail_q"].split(",")], float(fields["filter_offset_pct"])
+
+
+def ideal_code(tail_q, target=Q_TARGET):
+    """Fractional tail code at which Q reaches the target, linear between codes."""
+    for code in range(TAIL_MAX):
+        low, high = tail_q[code], tail_q[code + 1]
+        if 0 < low <= target <= high or (0 < low <= target and high <= 0):
+            return code + (target - low) / (high - low) if high > 0 else float(code)
+    raise CalibrationError("Q never reaches the target over the tail codes")
+
+
+def fit(path=RECORD):
+    """The map from detected threshold to working tail code, fitted on every recorded corner,
+    and the count target from the strong oscillation's mean offset."""
+    corners = {line.split()[0][len("corner="):]: read_tail_q(line)
+               for line in path.read_text().splitlines() if line.startswith("corner=")}
+    detected = np.array([value[0] for value in corners.values()], float)
+    ideal = np.array([ideal_code(value[1]) for value in corners.values()])
+    gain, offset = np.polyfit(detected, ideal, 1)
+    map_gain, map_offset = round(gain * 2 ** MAP_SHIFT), round(offset * 2 ** MAP_SHIFT + 2 ** (MAP_SHIFT - 1))
+    mean_offset = float(np.mean([value[2] for value in corners.values()]))
+    window = rtl_parameter("COUNT_WINDOW")
+    target = round(F_TARGET / 16 * window / REFERENCE_HZ * (1 + mean_offset / 100))
+    print(f"map: code = {gain:.4f} s_th {offset:+.3f}, MAP_GAIN = {map_gain}, MAP_OFFSET = {map_offset}")
+    print(f"count: mean offset {mean_offset:+.3f}%, COUNT_TARGET = {target}")
+    for (name, (s_th, tail_q, _)), want in zip(corners.items(), ideal):
+        code = min(max((map_gain * s_th + map_offset) >> MAP_SHIFT, 0), TAIL_MAX)
+        print(f"{name:<14} s_th {s_th:>3}  ideal {want:5.2f}  code {code:>2}  Q {tail_q[code]:.4g}  "
+              f"next {tail_q[min(code + 1, TAIL_MAX)]:.4g}")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.calibrate")
-    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "record"])
+    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "record", "fit"])
     parser.add_argument("--config", action="append")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--corner", action="append", help="record these corners alone")
+    parser.add_argument("--collect", action="store_true", help="read the last runs again without simulating")
     args = parser.parse_args(argv)
     if args.action == "record":
-        record(args.config or ["signoff/qlc_bandpass.toml", "signoff/qlc_crossings.toml"], args.jobs)
+        record(args.config or ["signoff/qlc_bandpass.toml", "signoff/qlc_crossings.toml"], args.jobs,
+               args.corner, args.collect)
+        return 0
+    if args.action == "fit":
+        fit()
         return 0
     return {"chain": chain, "confirm": confirm, "transients": transients}[args.action]()
 

@@ -176,3 +176,46 @@ def test_detection_without_a_boundary_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd: True)
     with pytest.raises(CalibrationError):
         calibrate.detection(tmp_path, 13, 29.2, 1.8, workers=3, batches=2)
+
+
+# ---------------------------------------------------------------- AC tables
+
+class FakeResonance:
+    def __init__(self, f0_hz):
+        self.f0_hz = f0_hz
+
+
+class FakeTank:
+    """Threshold rising with the bank code, past the top setting from code 20 up."""
+
+    def sweep(self, fcode, setting, band=None):
+        return FakeResonance(2.7e9 - 1.5e7 * fcode)
+
+    def inverse_q(self, fcode, half_units, centre):
+        return 0.0012 * (40 + 2 * fcode - half_units)
+
+
+def test_threshold_above_the_range_is_held_above_it():
+    strong, thresholds = calibrate.ac_tables(FakeTank(), final=5)
+    assert len(strong) == 32
+    assert thresholds[5] == pytest.approx(50.0)
+    assert thresholds[8] == pytest.approx(56.0)
+    assert thresholds[24] == calibrate.ABOVE_RANGE
+    assert thresholds[31] == calibrate.ABOVE_RANGE
+
+
+def test_final_bank_above_the_range_fails():
+    with pytest.raises(CalibrationError):
+        calibrate.ac_tables(FakeTank(), final=24)
+
+
+# ---------------------------------------------------------------- map
+
+def test_ideal_code_between_two_codes():
+    q = [20.0, 24.0, 28.0, 32.0, 36.0] + [40.0 + code for code in range(11)]
+    assert calibrate.ideal_code(q) == pytest.approx(2.9)
+
+
+def test_ideal_code_never_reached_fails():
+    with pytest.raises(CalibrationError):
+        calibrate.ideal_code([10.0 + code for code in range(16)])

@@ -1,0 +1,243 @@
+* ------------------------------------------------------------------------------
+* divider.sp      tank clock divider on the buffered outputs
+* ------------------------------------------------------------------------------
+
+.include ../cells/qlc_bias.spice
+.include ../cells/qlc_buffer.spice
+.include ../cells/qlc_divider.spice
+
+* ---------------------------------------------------------------- settings
+* amp is the tank's differential peak. It is held for hold_ns, then falls by
+* decay (a fraction) in every 16 input cycles, so one run gives both the
+* division check at the held level and the lowest level that still divides.
+.param amp        = 0
+.param fin        = 2.442g
+.param hold_ns    = 40
+.param decay      = 0.25
+.param enable_from = 1
+.param enable_on   = 1
+.param mid_band   = 0
+.param tau        = {-16 / (fin * ln(1 - decay))}
+
+* ---------------------------------------------------------------- supplies
+* The divider has its own supply source, so its current is read alone.
+v_vdd    vdd      0     {vdd}
+v_div    vdd_div  0     {vdd}
+i_ref    vdd      iref  25u
+xbias    iref  nbias  ncas  vcm  vdd  0  qlc_bias
+
+* ---------------------------------------------------------------- tank
+* The tank nodes sit on the supply through the inductor. Each side is driven
+* through 50 ohm.
+b_tank_p  src_p  0  v = {vdd} + 0.5 * {amp} * exp(-max(time - {hold_ns} * 1n, 0) / {tau}) * sin(2 * pi * {fin} * time)
+b_tank_n  src_n  0  v = {vdd} - 0.5 * {amp} * exp(-max(time - {hold_ns} * 1n, 0) / {tau}) * sin(2 * pi * {fin} * time)
+r_tank_p  src_p  tankp  50
+r_tank_n  src_n  tankn  50
+
+* ---------------------------------------------------------------- buffers
+xbufp    tankp  outp  nbias  ncas  vdd  0  qlc_buffer
+xbufn    tankn  outn  nbias  ncas  vdd  0  qlc_buffer
+c_mix_p  outp   0     200f
+c_mix_n  outn   0     200f
+
+* ---------------------------------------------------------------- divider
+* The probes carry the input current for the admittance run and are 0 V
+* otherwise. The enable steps from enable_from to enable_on at 1 ns through a
+* 1 kohm pin driver.
+v_probe_p  outp  inp  dc 0  ac  0.5
+v_probe_n  outn  inn  dc 0  ac -0.5
+v_enable   enable_drive  0  pwl(0 {vdd * enable_from}  1n {vdd * enable_from}  1.1n {vdd * enable_on})
+r_enable   enable_drive  enable  1k
+xdut       inp  inn  div_clk  enable  nbias  vdd_div  0  qlc_divider
+c_load     div_clk  0  20f
+v_mid      mid_flag  0  {mid_band}
+
+* Trapezoidal, because Gear damps the tank signal by itself.
+.options method=trap
+
+.control
+option num_threads=1
+let pi_two = 2 * 3.14159265358979
+
+* ---------------------------------------------------------------- filter mode
+* Off current from the end of a transient, then the input load from an AC
+* run at 2.442 GHz. The probes drive the two sides in antiphase as the tank does.
+alterparam enable_from = 0
+alterparam enable_on = 0
+reset
+tran 100p 40n
+meas tran off_current_a avg i(v_div) from=30n to=40n
+let off_current_ua = -1e6 * off_current_a
+let mid = v(mid_flag)[0]
+set off_current_ua = "$&off_current_ua"
+set mid = "$&mid"
+ac lin 1 2.442g 2.442g
+let cin_p = imag(i(v_probe_p) / v(inp)) / (pi_two * frequency)
+let cin_n = imag(i(v_probe_n) / v(inn)) / (pi_two * frequency)
+let cin_p_ff = 1e15 * cin_p
+let cin_n_ff = 1e15 * cin_n
+let cin_ff = cin_p_ff
+if cin_n_ff > cin_p_ff
+  let cin_ff = cin_n_ff
+end
+set cin_ff = "$&cin_ff"
+set cin_p_ff = "$&cin_p_ff"
+set cin_n_ff = "$&cin_n_ff"
+
+* ---------------------------------------------------------------- quiet tank
+* Nothing switches with the tank quiet, so 20 ps steps are enough here. A
+* divider made to self-oscillate gave the same edge counts at 2, 10 and 20 ps.
+* Edges are counted over the last 300 ns, at the output and at the first latch,
+* and the current over the same window shows that the divider was on.
+alterparam enable_from = 0
+alterparam enable_on = 1
+alterparam amp = 0
+reset
+tran 20p 400n 0 20p
+let half = v(vdd_div)[0] / 2
+let samples = length(time)
+let late = time[1, samples - 1] gt 100n
+let high = v(div_clk) gt half
+let quiet_edges = mean(late * abs(high[1, samples - 1] - high[0, samples - 2])) * (samples - 1)
+let latch = v(xdut.mp) gt v(xdut.mn)
+let quiet_latch_toggles = mean(late * abs(latch[1, samples - 1] - latch[0, samples - 2])) * (samples - 1)
+meas tran on_current_a avg i(v_div) from=100n to=400n
+let on_current_ma = -1e3 * on_current_a
+set quiet_edges = "$&quiet_edges"
+set on_current_ma = "$&on_current_ma"
+set quiet_latch_toggles = "$&quiet_latch_toggles"
+
+* ---------------------------------------------------------------- tank tone
+* At each frequency the tank is held at 10 mV for at least four output periods
+* and then decays. The held periods must each span 16 input cycles, counted at
+* the buffered outputs. The sensitivity is the tank level at the start of the
+* first period, after the hold, that does not.
+alterparam enable_from = 1
+alterparam amp = 10m
+set run = 0
+foreach frequency_hz 2.1e9 2.9e9 2.442e9
+  let run = $run + 1
+  set run = "$&run"
+  if $run < 3 | $mid > 0.5
+    let fin = $frequency_hz
+    let period = 16 / fin
+    let tau = period / (0 - ln(1 - 0.25))
+    let hold = 2n + 5.5 * period
+    let hold_ns = 1e9 * hold
+    let stop = hold + tau * ln(10) + 1.5 * period
+    set stop = "$&stop"
+    set fin = "$&fin"
+    set tau = "$&tau"
+    set hold = "$&hold"
+    alterparam fin = $&fin
+    alterparam hold_ns = $&hold_ns
+    reset
+    tran 2p $&stop 0 2p
+    let fin = $fin
+    let tau = $tau
+    let hold = $hold
+    let stop = $stop
+    let period = 16 / fin
+    let half = v(vdd_div)[0] / 2
+    let held_good = 0
+    let held_bad = 0
+    let lowest = -1
+    let failed = 0
+    let first = -1
+    let last = -1
+    let previous = -1
+    let index = 1
+    while index <= 40
+      let edge = -1
+      meas tran edge when v(div_clk)=$&half rise=$&index
+      if edge < 0
+        break
+      end
+      if previous > 0
+        let cycles = (edge - previous) * fin
+        let exact = abs(cycles - 16) lt 0.5
+        if edge le hold
+          let held_good = held_good + exact
+          let held_bad = held_bad + 1 - exact
+          let last = edge
+        else
+          if failed < 0.5
+            if exact > 0.5
+              let lowest = 10m * exp(-max(edge - hold, 0) / tau)
+            else
+              let failed = 1
+            end
+          end
+        end
+      else
+        let first = edge
+      end
+      let previous = edge
+      let index = index + 1
+    end
+
+* input cycles between the first and the last held edge
+    let input_cycles = 0
+    if last > first
+      let samples = length(time)
+      let swing = v(outp) - v(outn)
+      let positive = swing gt 0
+      let window = (time[1, samples - 1] ge first) * (time[1, samples - 1] lt last)
+      let input_cycles = mean(window * (positive[1, samples - 1] gt positive[0, samples - 2])) * (samples - 1)
+    end
+    let ok = (held_good ge 4) * (held_bad eq 0) * (input_cycles eq 16 * held_good)
+    if lowest < 0
+      let lowest = 10m
+      if ok < 0.5
+        let lowest = 1
+      end
+    end
+    let sensitivity_mv = 1000 * lowest
+    let at_floor = (failed lt 0.5) * (previous gt stop - 2 * period)
+    let periods = held_good + held_bad
+    if $run eq 1
+      set ok_2p1 = "$&ok"
+      set cycles_2p1 = "$&input_cycles"
+      set periods_2p1 = "$&periods"
+      set sensitivity_2p1_mv = "$&sensitivity_mv"
+      set floor_2p1 = "$&at_floor"
+    end
+    if $run eq 2
+      set ok_2p9 = "$&ok"
+      set cycles_2p9 = "$&input_cycles"
+      set periods_2p9 = "$&periods"
+      set sensitivity_2p9_mv = "$&sensitivity_mv"
+      set floor_2p9 = "$&at_floor"
+    end
+    if $run eq 3
+      set sensitivity_2p442_mv = "$&sensitivity_mv"
+      set floor_2p442 = "$&at_floor"
+    end
+  end
+end
+
+* ---------------------------------------------------------------- figures
+echo "ok_2p1 = $ok_2p1"
+echo "cycles_2p1 = $cycles_2p1"
+echo "periods_2p1 = $periods_2p1"
+echo "ok_2p9 = $ok_2p9"
+echo "cycles_2p9 = $cycles_2p9"
+echo "periods_2p9 = $periods_2p9"
+echo "sensitivity_2p1_mv = $sensitivity_2p1_mv"
+echo "sensitivity_2p9_mv = $sensitivity_2p9_mv"
+echo "floor_2p1 = $floor_2p1"
+echo "floor_2p9 = $floor_2p9"
+if $mid > 0.5
+  echo "sensitivity_2p442_mv = $sensitivity_2p442_mv"
+  echo "floor_2p442 = $floor_2p442"
+end
+echo "quiet_edges = $quiet_edges"
+echo "quiet_latch_toggles = $quiet_latch_toggles"
+echo "on_current_ma = $on_current_ma"
+echo "off_current_ua = $off_current_ua"
+echo "cin_ff = $cin_ff"
+echo "cin_p_ff = $cin_p_ff"
+echo "cin_n_ff = $cin_n_ff"
+.endc
+
+.end
