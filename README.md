@@ -134,9 +134,10 @@ listed miss.
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
 
-## 3 Ports
+## 4 Ports
 
-The filter `qlc_filter` has the ports below. The trim pins are static.
+The analog cell `qlc_filter` has the ports below. The trim inputs take the
+pin codes, or the controller's outputs when the calibration is used.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -147,8 +148,32 @@ The filter `qlc_filter` has the ports below. The trim pins are static.
 | iref | input | 25 uA reference current sunk by the filter |
 | fcode0 to fcode4 | input | bank code, fcode0 the LSB, 1 adds capacitance and lowers f0 |
 | qcode0 to qcode3 | input | tail code, qcode0 the LSB, 1 adds tail current and raises Q |
+| en_fine, en_ext, en_strong | input | calibration tail units (half a unit, 16 units, 32 units), 0 in filter mode |
+| kick | input | each edge kicks the tank by 12 to 25 mV differential, static in filter mode |
+| en_div | input | divider enable, 0 in filter mode |
+| div_clk | output | tank divided by 16, rail to rail, into the controller |
+| refclk | input | 32 MHz reference, for the reference-alive detector |
+| cal | input | calibration in progress, enables the reference-alive detector |
+| ref_alive | output | 0 within 500 ns of the reference stopping |
 
-## 4 Use
+The controller `qlc_cal` (`rtl/qlc_cal.sv`) has the ports below. Its cal-mode
+outputs drive the filter's ports of the same names.
+
+| Port | Direction | Description |
+|---|---|---|
+| refclk | input | 32 MHz reference from the radio's crystal |
+| rst_n | input | asynchronous reset, active low |
+| cal | input | a rising edge starts a calibration, 0 holds the result |
+| code_sel | input | 1 takes the calibrated codes while they are valid |
+| ref_alive | input | from the filter's reference-alive detector |
+| div_clk | input | from the filter's divider |
+| fcode_pin[4:0], qcode_pin[3:0] | input | static pin codes |
+| fcode[4:0], qcode[3:0] | output | to the filter's trim inputs |
+| cal_done | output | calibrated codes valid |
+| cal_fail | output | the calibration failed, the pin codes are in use |
+| en_strong, en_ext, en_fine, en_div, kick | output | to the filter, each the AND of its state with cal, rst_n and ref_alive |
+
+## 5 Use
 
 Two commands do everything on a fresh machine:
 
@@ -157,27 +182,36 @@ make sim      # the whole filter at typical: f0, Q_enh, gain and power
 make check    # pytest, the layout, then every sign-off configuration
 ```
 
-`make layout` draws the core into `build/gds/qlc_core.gds` and
+`make sim` draws the core first, because every bench simulates its
+extraction. `make layout` draws the core into `build/gds/qlc_core.gds` and
 `doc/qlc_core_layout.png`. `make trim` searches the codes again at the four
 corners and rewrites `trim/codes.spice`, and `make crossings` does the same at
-the six crossings and runs their benches. `make sizing` reruns the sizing
-script, which needs the extraction of the drawn core (`signoff extract
-signoff/qlc_bandpass.toml qlc_core`). `make records` reruns the sweeps that
-are too long for the sign-off run (the bank at the cold corners, 100
-mismatch samples, the IIP3 over input level and the crossings), each into a
-generated table in `doc/tables/`. `make datasheet` reruns the model over
-every corner and over temperature (`make model`), reruns the ac and iip3
-benches for the figures (`make plots`) and puts the last sign-off run's
-results into the datasheet, so it needs a `make check` run first.
+the six crossings and runs their benches. `make calibration` records the
+calibration's transistor transients at every corner and crossing into
+`trim/calibration.txt` and the corner tables of the controller's testbench
+into `tests/cases/cal/`. `make cal-temperature` calibrates at 27 C, holds the
+codes at -40 C and 85 C and calibrates again there. `make rtl` runs the
+controller's testbench and `make flow` its place and route. `make sizing`
+reruns the sizing script, which needs the extraction of the drawn core
+(`signoff extract signoff/qlc_bandpass.toml qlc_core`). `make records` reruns
+the sweeps that are too long for the sign-off run (the bank at the cold
+corners, 100 mismatch samples, the IIP3 over input level and the crossings),
+each into a generated table in `doc/tables/`. `make datasheet` reruns the
+model over every corner and over temperature (`make model`), reruns the ac
+and iip3 benches for the figures (`make plots`) and puts the last sign-off
+run's results into the datasheet, so it needs a `make check` run first. Each
+long target prints one line a corner as it finishes.
 
 The project needs the sign-off command `signoff`, which is part of the
 machine image and holds every figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. ngspice 45 with the SKY130
-kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest, matplotlib and the
-klayout module are also needed. `.ci/run` installs the Python packages and
-any missing Debian package, then calls `make check`.
+kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, OpenROAD and the OpenROAD
+flow scripts at `$FLOW_HOME`, Python 3.11 with numpy, pytest, matplotlib and
+the klayout module are also needed. `.ci/run` installs the Python packages and
+any missing Debian package, checks that the image's tools are there, runs
+`make sim` and then calls `make check`.
 
-## 5 Layout
+## 6 Layout
 
 The core measures about 59 by 254 um. Its drawing script,
 `layout/qlc_core.py`, draws every device from kit layers and places and wires
@@ -197,18 +231,24 @@ bottom plates, up to the input transconductor at the top.
 
 Every port is labelled on metal in the top cell, the bias and control ports
 on the left edge, inp and inn at the top and the tank ports at the bottom.
+The pair's tail leaves on met4 between the two tank lines to a port at the
+bottom edge, where the calibration's tail units join it. Those units, the
+kick, the divider and the reference-alive detector are not drawn yet and are
+simulated as schematics with estimated wire loads.
 
-## 6 Files
+## 7 Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, and the sizing script's output |
+| `rtl/` | the calibration controller in SystemVerilog, one module a file |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints and script |
 | `benches/` | ngspice decks and their shared fixture |
 | `layout/` | the drawing script of the core |
-| `qlc/` | sizing, model, Q extractor, ring-down and tone measures, trim search, records and plots |
-| `trim/` | the recorded codes, generated by `make trim` and `make crossings` |
+| `qlc/` | sizing, model, Q extractor, ring-down and tone measures, trim search, calibration chain, controller runs, records and plots |
+| `trim/` | the recorded codes (`make trim`, `make crossings`) and the calibration's transistor figures (`make calibration`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest suite and the planted faults |
+| `tests/` | pytest suite, the controller's testbench in `tests/rtl/`, its tables in `tests/cases/cal/` and the planted faults |
 | `doc/` | datasheet, design review, design notes, generated tables and figures |
 
 The datasheet, `doc/datasheet.rst`, carries the figures: the trimmed
