@@ -11,7 +11,9 @@ A centre-tapped 5 nH inductor with Q0 = 15 sets the tank, and a
 cross-coupled NMOS pair cancels part of its loss, so the enhanced Q is 30
 (25 to 40) after trim at every corner. A 5-bit switched MIM bank trims f0 to
 within 1% of 2.442 GHz and a 4-bit tail-current DAC trims Q. Both codes are
-static pins. The filter takes 5.1 mW from 1.8 V at typical.
+static pins, or the filter finds them itself in a calibration mode from the
+radio's 32 MHz reference (section 12). The filter takes 5.1 mW from 1.8 V at
+typical.
 
 The sizes follow the parallel-form procedure of *A Q-Enhanced LC Bandpass
 Filter Using CAIRO+* (Belfort, Beilleau, Aboushady, Louërat and Catunda,
@@ -82,6 +84,32 @@ The filter's top cell ``qlc_filter`` has the ports below.
    * - qcode0 to qcode3
      - input
      - tail code, qcode0 the LSB. A 1 adds tail current and raises Q.
+   * - en_fine, en_ext, en_strong
+     - input
+     - calibration tail units of half a unit, 16 units and 32 units, 0 in
+       filter mode
+   * - kick
+     - input
+     - each edge kicks the tank by 12 to 25 mV differential, static in
+       filter mode
+   * - en_div
+     - input
+     - divider enable, 0 in filter mode
+   * - div_clk
+     - output
+     - the tank divided by 16, rail to rail
+   * - refclk, cal
+     - input
+     - reference and calibration enable of the reference-alive detector
+   * - ref_alive
+     - output
+     - falls within 500 ns of the reference stopping
+
+The controller ``qlc_cal`` drives the calibration inputs and the trim
+inputs. Its own ports are ``refclk``, ``rst_n``, ``cal``, ``code_sel``,
+``ref_alive``, ``div_clk``, the pin codes ``fcode_pin[4:0]`` and
+``qcode_pin[3:0]``, the trim outputs ``fcode[4:0]`` and ``qcode[3:0]``, the
+flags ``cal_done`` and ``cal_fail``, and the five cal-mode outputs above.
 
 3 Operating conditions
 ======================
@@ -96,7 +124,7 @@ Temperature            -40 to 85 C
 Reference current      25 uA into iref
 Source                 100 ohm differential
 Load                   200 fF on each output
-Trim codes             static, as recorded for the corner
+Trim codes             static pins, or calibrated (section 12)
 =====================  ==========================================
 
 Every figure is held at the four corners below. Each carries a corner_id,
@@ -188,10 +216,10 @@ voltages by every testbench.
 =======  =========  =========  ==============
 Corner   Bank code  Tail code  High-Q tail code
 =======  =========  =========  ==============
-tt       14         6          10
+tt       13         5          10
 ss_cold  5          2          5
 ss_hot   5          9          15
-ff_cold  26         2          5
+ff_cold  25         2          5
 =======  =========  =========  ==============
 
 5.3 Q and f0 against the codes
@@ -330,7 +358,48 @@ idle current at the end of a transient. By design the input transconductor
 takes 1.2 mA and each buffer 0.75 mA, and the tail DAC takes 17 units of
 15.6 uA at most.
 
-12 Layout
+12 Calibration
+==============
+
+12.1 Procedure
+--------------
+
+The filter can find its own codes from the radio's 32 MHz reference. The
+controller ``qlc_cal`` runs the steps below in this order, because the
+oscillation threshold moves with the bank code.
+
+1. f0. The tail runs at the strong setting (the whole DAC, the 16-unit
+   extension, the fine unit and a 32-unit strong group), where the tank
+   oscillates at every bank code, corner and crossing. The divider counts
+   the tank divided by 16 over 256 reference cycles in its own clock domain,
+   and the bank code is set by bisection for the count nearest the target.
+   An empty window ends in ``cal_fail``.
+2. Threshold. At the final bank code the tail setting is searched in half
+   units, from 0 to 63, for the lowest one at which the tank still toggles
+   the divider 6 to 8 reference cycles after a kick. Each test starts from a
+   quenched tank.
+3. Q. The working tail code follows from the detected threshold by a fixed
+   line, ``qcode = (MAP_GAIN * s + MAP_OFFSET) >> 6``, clamped to 0 to 15.
+4. The codes go into registers, ``cal_done`` rises and every cal-mode enable
+   falls. ``code_sel`` then applies the calibrated codes.
+
+A reset, ``cal`` falling or a stopped reference turns every cal-mode enable
+off at once and returns the trim inputs to the pin codes. ``cal_fail`` rises,
+with the pin codes in use, when the tank never oscillates at the strong
+setting, still grows at the lowest setting, never grows at the top one, or a
+window comes back empty.
+
+12.2 Use in the radio
+---------------------
+
+The radio must mute the LNA for the whole calibration, because the kick and
+the detection need a quiet input, and it must keep the 32 MHz reference
+running. A calibration takes at most 9600 reference cycles (300 us) by
+design. It is run at power-up and again whenever the temperature has moved
+by more than the step given in section 12.4 since the last one. The static
+pin codes stay available as an override with ``code_sel`` low.
+
+13 Layout
 =========
 
 The core is drawn by ``layout/qlc_core.py`` from kit layers and measures
@@ -344,23 +413,26 @@ four interleaved rows.
 
 .. image:: qlc_core_layout.png
 
-13 Views
+14 Views
 ========
 
 The views below are delivered.
 
-=============================  ====================================================
+=============================  ==========================================================
 View                           File
-=============================  ====================================================
+=============================  ==========================================================
 Netlists, one block a file     ``cells/*.spice``, top cell ``cells/qlc_filter.spice``
 Inductor model                 ``cells/qlc_inductor.spice``
 Layout of the core             ``layout/qlc_core.py`` writes ``build/gds/qlc_core.gds``
 Extracted core                 ``signoff extract signoff/qlc_bandpass.toml qlc_core``
 Trim codes                     ``trim/codes.spice``
+Calibration controller         ``rtl/qlc_cal.sv``, ``rtl/qlc_sync.sv``
+Controller flow                ``flow/run.sh``, ``flow/config.mk``, ``flow/qlc_cal.sdc``
+Calibration records            ``trim/calibration.txt``
 Model                          ``qlc/model.py``
 Sizing                         ``qlc/sizing.py``, output ``cells/qlc_sizing.txt``
 Testbenches                    ``benches/*.sp``
-=============================  ====================================================
+=============================  ==========================================================
 
 ``make datasheet`` regenerates the model's tables in ``doc/tables/`` and the
 figures in ``doc/`` from fresh runs. ``make layout`` redraws the layout

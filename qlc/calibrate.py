@@ -521,6 +521,65 @@ def record(configs, jobs, corners=None, collect=False):
         raise CalibrationError(f"no record from {', '.join(missing)}; see their command.log")
 
 
+def resume(folder):
+    """Complete a cal_record run that stopped before its record line, from its own folder.
+
+    The AC sweeps, the strong transients and the detection runs that finished
+    are read back, and only the missing detection settings are simulated.
+    """
+    folder = Path(folder).resolve()
+    header = (folder / "header.spice").read_text()
+    vdd = float(re.search(r"^\.param vdd=([\d.]+)", header, re.MULTILINE)[1])
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_CORNER=folder.name, SIGNOFF_DIR=str(folder))
+    final = int(re.search(r"^fcode_cal = (\d+)", (folder / "chain_tank_table.log").read_text(), re.MULTILINE)[1])
+
+    def resonance(name):
+        return extract(*read_wrdata(folder / name))
+
+    strong_hz = resonance(f"ac_f{final}_s{rtl_parameter('STRONG_SETTING')}_strong.dat").f0_hz
+    time, tank, _ = (lambda table: (table[:, 0], table[:, 1], table[:, 3]))(read_table(folder / f"strong_f{final}.dat", 4))
+    offset = 100.0 * (oscillation_frequency(time, tank, STRONG_SPAN) / strong_hz - 1.0)
+    tail_q = []
+    for code in range(TAIL_MAX + 1):
+        try:
+            tail_q.append(resonance(f"ac_f{final}_s{2 * code}.dat").q)
+        except ExtractionError:
+            tail_q.append(float("-inf"))
+    working = min(range(TAIL_MAX + 1), key=lambda code: abs(tail_q[code] - Q_TARGET))
+    f_filter = resonance(f"ac_f{final}_s{2 * working}.dat").f0_hz
+
+    tank = Tank(folder, "resume")
+    try:
+        centre = tank.sweep(final, Setting(0)).f0_hz
+        ac = threshold(lambda s: tank.inverse_q(final, s, centre))
+    finally:
+        tank.close()
+
+    start, end = late_window()
+    tests = {}
+    for path in sorted(folder.glob(f"detect_f{final}_s*.dat")):
+        setting = int(re.search(r"_s(\d+)\.dat$", path.name)[1])
+        table = read_table(path, 4)
+        tests[setting] = rising_edges(table[:, 0], table[:, 3], (KICK_AT + start, KICK_AT + end), vdd / 2) > 0
+    # One setting at a time from the edge of what was run, since the boundary is near.
+    while boundary(tests) is None:
+        setting = min(tests) - 1 if all(tests.values()) else max(tests) + 1
+        if not 0 < setting <= SETTING_MAX or len(tests) > 4 * WORKERS:
+            raise CalibrationError(f"no detected threshold near the AC one ({ac:.2f}) in {folder}")
+        tests[setting] = grows(folder, final, setting, vdd)
+    detected = boundary(tests)
+    osc_hz = strong_hz * (1 + offset / 100)
+    figures = {"fcode": final, "offset_pct": f"{offset:.4f}", "detected": detected, "ac": f"{ac:.3f}",
+               "filter_offset_pct": f"{100 * (osc_hz / f_filter - 1):.4f}",
+               "tests": ",".join(f"{s}:{int(grew)}" for s, grew in sorted(tests.items())),
+               "tail_q": ",".join(f"{q:.4g}" for q in tail_q)}
+    line = record_line(folder.name, figures)
+    with open(folder / "command.log", "a") as stream:
+        stream.write(f"record: {line}\n")
+    print(f"record: {line}", flush=True)
+
+
 # ---------------------------------------------------------------- map and count target
 
 MAP_SHIFT = 6
@@ -562,11 +621,12 @@ def fit(path=RECORD):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.calibrate")
-    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "record", "fit"])
+    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "record", "fit", "resume"])
     parser.add_argument("--config", action="append")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--corner", action="append", help="record these corners alone")
     parser.add_argument("--collect", action="store_true", help="read the last runs again without simulating")
+    parser.add_argument("--folder", action="append", help="with resume: cal_record run folders to complete")
     args = parser.parse_args(argv)
     if args.action == "record":
         record(args.config or ["signoff/qlc_bandpass.toml", "signoff/qlc_crossings.toml"], args.jobs,
@@ -574,6 +634,10 @@ def main(argv):
         return 0
     if args.action == "fit":
         fit()
+        return 0
+    if args.action == "resume":
+        for folder in args.folder:
+            resume(folder)
         return 0
     return {"chain": chain, "confirm": confirm, "transients": transients}[args.action]()
 

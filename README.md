@@ -32,13 +32,22 @@ with the extracted core, so that the drawn wiring is part of Cpar.
                   +---- qlc_negm --------+           cross-coupled pair
                   |        |             |
                   |   qlc_tail_dac <-- qcode[3:0]    4-bit tail current
+                  |   qlc_cal_tail <-- en_fine, en_ext, en_strong
                   +---- qlc_cap_bank ----+ <-- fcode[4:0]
                   |                      |           5-bit switched MIM
+                  +---- qlc_kick --------+ <-- kick
+                  |                      |
              qlc_buffer             qlc_buffer       source followers
                   |                      |
                 outp (200 fF)          outn (200 fF)
+                  |                      |
+                  +---- qlc_divider -----+ <-- en_div --> div_clk
 
   iref --> qlc_bias --> nbias, ncas, vcm             cascode mirror
+  refclk, cal --> qlc_refdet --> ref_alive           reference-alive detector
+
+  refclk, rst_n, cal, code_sel, div_clk, ref_alive
+      --> qlc_cal --> fcode, qcode, cal-mode enables, cal_done, cal_fail
 ```
 
 ## 2 Results
@@ -133,6 +142,35 @@ listed miss.
 
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
+
+## 3 Calibration
+
+The filter can find its own codes from the radio's 32 MHz reference, because
+a die does not know its corner and Q_enh at a fixed code drifts out of its
+band with temperature (section 2). The controller `qlc_cal` runs the steps of
+the datasheet, section 12: f0 is counted first at a strong tail setting far
+above threshold, the oscillation threshold is then searched in half units at
+the final bank code with a kick and the divider, and the working tail code
+follows from the detected threshold by a fixed line. A reset, `cal` falling
+or a stopped reference turns every cal-mode enable off at once and returns
+the trim inputs to the pin codes. The radio must mute the LNA and keep the
+reference running during a calibration, and calibrate again after the
+temperature step given in the datasheet.
+
+The calibration blocks sit beside the drawn core as schematics: the tail's
+half unit, 16-unit extension and 32-unit strong group (`qlc_cal_tail`), the
+kick (`qlc_kick`), the divide-by-16 (`qlc_divider`) and the reference-alive
+detector (`qlc_refdet`). A calibration lasts hundreds of microseconds, so it
+is judged by a chain at every corner and crossing: AC runs of the filter on
+the netlist judged give the strong oscillation's frequency at every bank
+code and the AC threshold, `trim/calibration.txt` gives the transistor
+transients too long for CI (the strong oscillation's offset and the
+threshold as the divider detects it, `make calibration`), the controller's
+RTL runs in Icarus against a tank model built from both, and the filter is
+then simulated on transistors at the codes that it chose. The cal_confirm
+bench repeats the recorded transients on the netlist judged.
+
+@@CAL_TABLE@@
 
 ## 4 Ports
 
