@@ -360,3 +360,56 @@ below the AC threshold (Q near 380) still gave divider edges 200 ns after a
 lies two to three half units below the AC one. This is the detection's
 offset that the review expected, and the map is fitted on the detected
 thresholds (``trim/calibration.txt``), not on the AC ones.
+
+26 Calibration record stopped by its time-out
+=============================================
+
+The first ``make calibration`` ran all ten corners at once, each with three
+detection transients in parallel, so about thirty ngspice runs shared eight
+cores and each 255 ns transient with the divider took about 35 minutes
+instead of 7.5. Signoff stopped the cal_record bench at its 90-minute limit
+at eight corners, after their AC sweeps, strong transients and first
+detection batch, and the two hot corners had failed earlier because their
+threshold passes the top setting at the upper bank codes (now held above
+the range, section 12 of the datasheet). The bench's limit was raised to
+240 minutes, and the eight stopped runs were completed by ``python3 -m
+qlc.calibrate resume``, which reads the sweeps and transients that finished
+from each run's folder and simulates only the missing detection settings,
+one at a time, with the same functions. The detection transients of that
+record ran on the divider before its estimated plate capacitances (2 and
+3 fF) were added. The cal_confirm bench repeats the detected setting and the
+one below it on the final netlist in every sign-off run.
+
+27 The map from threshold to tail code
+======================================
+
+The map is fitted on the thresholds as detected at the ten recorded corners
+and crossings (``trim/calibration.txt``, ``python3 -m qlc.calibrate fit``).
+For each corner the ideal tail code is where Q_enh reaches 31.6, linear
+between the two codes about it in the recorded tail sweep at the final bank
+code. A least-squares line gives code = 0.2881 s - 2.748, with s the
+detected threshold in half units, which the controller holds as
+``(18 s - 144) >> 6`` (the offset carries half a step for rounding). The
+table gives the codes it picks and Q_enh there and at the next code, from
+the recorded AC sweeps on the extracted core.
+
+============  ===  =====  ====  =====  =====
+Corner        s    ideal  code  Q      next
+============  ===  =====  ====  =====  =====
+tt            28   5.40   5     29.91  34.09
+ss_cold       16   1.68   2     33.24  40.25
+ss_hot        41   8.88   9     31.94  35.39
+ff_cold       18   2.43   2     29.16  34.79
+ss_cold_hv    15   1.53   1     28.70  34.21
+ff_hot_lv     45   10.32  10    30.55  33.79
+ss_low_cold   19   2.74   3     32.87  39.28
+ss_low_hot    50   11.46  11    30.29  33.11
+ff_high_cold  15   1.64   1     28.05  33.59
+ff_high_hot   37   8.23   8     30.75  34.38
+============  ===  =====  ====  =====  =====
+
+The count's target stays at 1221 counts (2.442 GHz over 256 reference
+cycles), because the strong oscillation runs only 0.04% above the filter's
+f0 on average over the ten corners, from -0.37% at ss_hot to +0.42% at
+ff_cold. The detected threshold lies 0.3 to 2.3 half units below the AC
+one.

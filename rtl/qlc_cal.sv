@@ -13,8 +13,8 @@ module qlc_cal #(
   parameter int LATE_START     = 6,
   parameter int TEST_END       = 9,
   parameter int STRONG_SETTING = 63,
-  parameter int MAP_GAIN       = 19,
-  parameter int MAP_OFFSET     = -205,
+  parameter int MAP_GAIN       = 18,
+  parameter int MAP_OFFSET     = -144,
   parameter int MAP_SHIFT      = 6
 ) (
   input  logic       refclk,

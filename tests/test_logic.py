@@ -71,11 +71,11 @@ def test_router_report_missing_or_garbled_fails(tmp_path):
 
 def test_chain_on_the_typical_table(tmp_path, monkeypatch, capsys):
     # Bank code 16 counts 1219.0 against 1221, its threshold 26.45 gives
-    # setting 27, and (19 * 27 - 205) >> 6 = 4.
+    # setting 27, and (18 * 27 - 144) >> 6 = 5.
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["chain", str(TYPICAL)]) == 0
     printed = logic.read_figures(capsys.readouterr().out, logic.CHAIN_KEYS + logic.CODE_KEYS)
-    assert printed == {"fcode_cal": 16, "qcode_cal": 4, "threshold": 27, "cal_fail": 0,
+    assert printed == {"fcode_cal": 16, "qcode_cal": 5, "threshold": 27, "cal_fail": 0,
                        "cal_cycles": printed["cal_cycles"], "failures": 0}
     assert 1000 < printed["cal_cycles"] <= 9600
 
