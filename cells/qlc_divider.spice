@@ -96,7 +96,7 @@ xm_cdiode  ck_dio  ck_dio  vss  vss  sky130_fd_pr__nfet_01v8    w=0.5   l=0.15  
 
 * input coupling
 * The top plates face the inputs. In filter mode the inputs see the plates in
-* series with the first gates, 7.4 fF at most.
+* series with the first gates.
 xc_in_p      inp  g1p       sky130_fd_pr__cap_mim_m3_1  w=4.32  l=4.32   ; 40 fF, five times the gate side
 xc_in_n      inn  g1n       sky130_fd_pr__cap_mim_m3_1  w=4.32  l=4.32
 xr_in_p      fa   g1p  vss  sky130_fd_pr__res_high_po   w=0.35  l=49.21  ; 50 kohm, 65 MHz corner
@@ -135,17 +135,19 @@ x_master  sn  sp  mp  mn  ckp  ckn  tbias  vdd  vss  qlc_div_latch
 x_slave   mp  mn  sp  sn  ckn  ckp  tbias  vdd  vss  qlc_div_latch
 
 * level converter
-* Both sides are mirrored onto cvx, which swings from rail to rail.
-xm_cv_p    cva  sp      tcv  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
-xm_cv_n    cvb  sn      tcv  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
-xm_cv_t    tcv  tbias   vss  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.5   nf=4  ad=2.32    as=3.48    pd=17.16  ps=25.74  ; 0.2 mA
-xm_cv_da   cva  cva     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
-xm_cv_db   cvb  cvb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
-xm_cv_ma   cvm  cva     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
-xm_cv_mb   cvx  cvb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
-xm_cv_nd   cvm  cvm     vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15        ad=0.29    as=0.29    pd=2.58   ps=2.58
-xm_cv_nm   cvx  cvm     vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15        ad=0.29    as=0.29    pd=2.58   ps=2.58
-xm_cv_off  cvx  enable  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42   ps=1.42   ; holds cvx high in filter mode
+* Both sides are mirrored onto cvx, which swings from rail to rail. The
+* pfets are wide so that the pair keeps its headroom at ss and 1.62 V, and
+* 0.4 mA keeps cvx within 0.1 V of both rails at 1.45 GHz over mismatch.
+xm_cv_p    cva  sp      tcv  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58   ps=9.16
+xm_cv_n    cvb  sn      tcv  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58   ps=9.16
+xm_cv_t    tcv  tbias   vss  vss  sky130_fd_pr__nfet_01v8  w=32    l=0.5   nf=8  ad=4.64    as=5.8     pd=34.32  ps=42.9  ; 0.4 mA, four bias units
+xm_cv_da   cva  cva     vdd  vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
+xm_cv_db   cvb  cvb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
+xm_cv_ma   cvm  cva     vdd  vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
+xm_cv_mb   cvx  cvb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=2  ad=1.16    as=2.32    pd=8.58   ps=17.16
+xm_cv_nd   cvm  cvm     vss  vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15        ad=0.87    as=0.87    pd=6.58   ps=6.58
+xm_cv_nm   cvx  cvm     vss  vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15        ad=0.87    as=0.87    pd=6.58   ps=6.58
+xm_cv_off  cvx  enable  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42   ps=1.42  ; holds cvx high in filter mode
 xm_cv_i_n  ck1  cvx     vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15        ad=0.29    as=0.29    pd=2.58   ps=2.58
 xm_cv_i_p  ck1  cvx     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
 
