@@ -145,7 +145,8 @@ ff_cold  ff       1.98 V  -40 C        low       strongest gm, lowest loss, high
 The table gives every row of the specification at the four corners, after
 trim. The figures come from the whole sign-off run of
 ``signoff/qlc_bandpass.toml`` (``make check``) on the extracted netlist of the
-drawn core, with the bias block and the buffers as schematics. The model row
+drawn core, with the bias block, the buffers and the calibration blocks as
+schematics. The model row
 compares the model with an AC run of that same netlist. The margin is the
 distance of the worst corner to the limit.
 
@@ -154,20 +155,20 @@ distance of the worst corner to the limit.
 ===============================  ==================  ========  =======  ======  =======  ======  ===============
 Row                              Limit               tt        ss_cold  ss_hot  ff_cold  Margin  Status
 ===============================  ==================  ========  =======  ======  =======  ======  ===============
-Rejection at 2.142 GHz, tt (dB)  at least 14         18.59                               4.59    met
-Rejection at 2.142 GHz (dB)      at least 14         18.59     18.73    18.12   17.39    3.39    met
-f0 (GHz)                         2.41758 to 2.46642  2.4415    2.4479   2.4448  2.4387   0.0185  met
-Q_enh                            25 to 40            33.48     33.58    31      29.24    4.24    met
-Gain at f0 (dB)                  at least 6          10.74     10.8     8.948   11.13    2.95    met
-Ring-down, recorded code (dB)    at least 1          20.11     20.08    21.72   22.95    19.1    met
-Ring-down, next code (dB)        at least 1          17.51     16.57    19.69   19.26    15.6    met
-IIP3 at -35 dBm a tone (dBm)     at least -25        -20.02    -19.28   -18     -19.58   4.98    met
-Q_enh sigma/mean, 20 samples     at most 0.05        0.012627                            0.0374  met
-Power (mW)                       at most 7.2         5.1366                              2.06    met
-Model Q_enh error (%)            at most 15          3.09      3.1      2.51    3.17     11.8    met
-Noise figure (dB), stretch       at most 12          14.679    14.619   15.529  13.391   -3.53   missed, stretch
-High Q_enh, stretch              55 to 70            65.7                                4.3     met, stretch
-High-Q ring-down (dB), stretch   at least 1          10.37                               9.37    met, stretch
+Rejection at 2.142 GHz, tt (dB)  at least 14         17.79                               3.79    met
+Rejection at 2.142 GHz (dB)      at least 14         17.79     18.5     17.69   17.64    3.64    met
+f0 (GHz)                         2.41758 to 2.46642  2.4488    2.4398   2.4367  2.4448   0.0177  met
+Q_enh                            25 to 40            29.92     33.26    30.55   29.55    4.55    met
+Gain at f0 (dB)                  at least 6          9.733     10.64    8.736   11.21    2.74    met
+Ring-down, recorded code (dB)    at least 1          22.63     20.1     21.83   22.88    19.1    met
+Ring-down, next code (dB)        at least 1          19.89     16.62    19.82   19.16    15.6    met
+IIP3 at -35 dBm a tone (dBm)     at least -25        -18.8     -19.48   -18.07  -19.35   5.52    met
+Q_enh sigma/mean, 20 samples     at most 0.05        0.011236                            0.0388  met
+Power (mW)                       at most 7.2         5.1104                              2.09    met
+Model Q_enh error (%)            at most 15          2.88      2.97     2.47    3.24     11.8    met
+Noise figure (dB), stretch       at most 12          14.641    14.625   15.539  13.388   -3.54   missed, stretch
+High Q_enh, stretch              55 to 70            68.37                               1.63    met, stretch
+High-Q ring-down (dB), stretch   at least 1          10.09                               9.09    met, stretch
 ===============================  ==================  ========  =======  ======  =======  ======  ===============
 
 .. end of results
@@ -264,8 +265,8 @@ Q_enh falls from about 83 at -40 C to 22 at 85 C, outside the 25 to 40 band
 at both ends, while f0 moves by less than 0.01%. The inductor's series
 resistance rises by 3e-3 per kelvin and the pair's gm per unit of current
 falls, so the ratio Gm0/Gp falls with temperature. A receiver that sees the
-whole range must trim Q again as temperature changes, which the later tuning
-loop is to do.
+whole range must trim Q again as temperature changes, which the calibration
+mode does (section 12).
 
 .. image:: temperature.png
 
@@ -398,6 +399,68 @@ running. A calibration takes at most 9600 reference cycles (300 us) by
 design. It is run at power-up and again whenever the temperature has moved
 by more than the step given in section 12.4 since the last one. The static
 pin codes stay available as an override with ``code_sel`` low.
+
+12.3 Calibrated figures
+-----------------------
+
+The table gives the codes that the controller chose at each corner and the
+filter's figures at those codes, from the calibrate bench of a ``make check``
+run on the extracted core with the other blocks as schematics. The time is
+in cycles of the 32 MHz reference.
+
+=======  ====  ====  =========  ========  =====  =========  ===============  ======
+Corner   Bank  Tail  Threshold  f0 (GHz)  Q_enh  Gain (dB)  Ring-down (dB)   Cycles
+=======  ====  ====  =========  ========  =====  =========  ===============  ======
+tt       13    5     28         2.4488    29.92  9.73       22.6 / 19.9      1484
+ss_cold  5     2     16         2.4398    33.26  10.64      20.1 / 16.6      1484
+ss_hot   4     9     41         2.4533    31.94  9.17       21.2 / 19.2      1484
+ff_cold  26    2     18         2.4332    29.17  11.06      22.9 / 19.2      1484
+=======  ====  ====  =========  ========  =====  =========  ===============  ======
+
+The ring-down is given at the chosen tail code and at the next one. The map
+picks codes with Q_enh from 28.1 to 34.2 at all ten corners and crossings in
+the recorded AC sweeps (``trim/calibration.txt``). The strong oscillation
+runs from 0.37% below to 0.42% above the filter's f0, which with the bank
+step bounds the calibrated f0 error at about 0.8%.
+
+12.4 Temperature
+----------------
+
+A calibration holds Q_enh in its band only near the temperature at which it
+ran. At the codes recorded for tt, the AC runs of the model bench give Q_enh
+from 43.8 at 0 C to 27.9 at 50 C (section 6, on the extracted core before the
+calibration blocks were added to the tank), so Q_enh leaves the band below
+about 8 C and above about 66 C, linear in 1/Q between the points. A
+calibration at 27 C must therefore be repeated after the temperature has
+fallen by about 15 C or risen by about 35 C, which leaves a margin for the
+other corners. The generated table of codes calibrated at 27 C, held at
+-40 C and 85 C and calibrated again there (``make cal-temperature``) was not
+run, and stands in ``signoff/pending``.
+
+12.5 Controller
+---------------
+
+``qlc_cal`` is synthesised and routed on sky130hd by ``flow/run.sh`` with the
+stock OpenROAD flow, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 5% derate. The reference is constrained at
+31.25 ns and the divided clock at 5.0 ns, as asynchronous groups. Every
+crossing of the two domains is a two-flop synchroniser, an asynchronous clear
+or a quasi-static bus read after an acknowledged window, each named in the
+RTL. The figures below come from the controller and flow benches (``signoff
+sim``, run at tt before the ``make check`` run).
+
+=========================  ===============================
+Figure                     Value
+=========================  ===============================
+Setup slack, slow (ns)     0.742
+Hold slack, slow (ns)      0.266
+Setup slack, fast (ns)     3.486
+Hold slack, fast (ns)      0.091
+Router DRC violations      0
+Antenna violations         0
+Area (um²)                 8351
+Longest calibration        1748 cycles (testbench)
+=========================  ===============================
 
 13 Layout
 =========

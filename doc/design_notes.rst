@@ -413,3 +413,16 @@ cycles), because the strong oscillation runs only 0.04% above the filter's
 f0 on average over the ten corners, from -0.37% at ss_hot to +0.42% at
 ff_cold. The detected threshold lies 0.3 to 2.3 half units below the AC
 one.
+
+28 A failed calibration read as an error
+========================================
+
+The planted controller that searches the threshold at the middle bank code
+picks tail code 4 at ss_cold, where Q_enh leaves its band, but at ss_hot the
+threshold at bank code 16 lies above the search range and the controller
+ends in ``cal_fail``. The calibrate bench then stops without a figure, which
+signoff counts as an error of the cal_q row rather than an item going from
+pass to fail, so the fault check does not count the fault as caught. The
+fault stays in ``signoff/pending`` as a listed miss. The mend is to report a
+failed calibration as a figure of its own with the filter at the pin codes
+it falls back to, which was not done in this revision.

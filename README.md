@@ -3,11 +3,13 @@
 A Q-enhanced LC bandpass filter for the 2.4 GHz ISM receiver of a low-power
 SKY130 radio, placed between the LNA and the mixer. It is hard IP centred at
 2.442 GHz. A centre-tapped 5 nH inductor with Q0 = 15 sets the tank loss, a
-cross-coupled NMOS pair cancels part of it, and two static trim codes set
-the enhanced Q to about 30 and f0 to within 1% at every corner. The whole
+cross-coupled NMOS pair cancels part of it, and two trim codes set the
+enhanced Q to about 30 and f0 to within 1% at every corner. The codes are
+static pins, or the filter finds them itself from the radio's 32 MHz
+reference in a calibration mode run by the controller `qlc_cal`. The whole
 filter takes 5.1 mW at 1.8 V. The core (input transconductor, pair, tail DAC,
 bank and C_PC) is drawn by a klayout.db script and every figure below comes
-from its extracted netlist.
+from its extracted netlist, with the other blocks as schematics.
 
 The sizes follow the parallel-form procedure of *A Q-Enhanced LC Bandpass
 Filter Using CAIRO+* (Belfort, Beilleau, Aboushady, Louërat and Catunda,
@@ -52,59 +54,62 @@ with the extracted core, so that the drawn wiring is part of Cpar.
 
 ## 2 Results
 
-The table gives every row of the specification with the figures of the last
-`make check` run (`signoff run signoff/qlc_bandpass.toml`, verdict SIGNOFF
-OPEN). Every figure comes from the extracted netlist of the drawn core, with
-the bias block and the two buffers as schematics, in ngspice at the trim codes
-recorded in `trim/codes.spice` on the same extraction. The sign-off command
-labels such a mixed run "on the schematic", and its log names `qlc_core` as
-extracted by Magic. The model row compares the model with an AC run of the
-same netlist in the model bench.
+The table gives every row of the specification with the figures of a
+`make check` run of this revision on a clean clone (`signoff run
+signoff/qlc_bandpass.toml`). Every figure comes from the extracted netlist of
+the drawn core, with the bias block, the two buffers and the calibration
+blocks as schematics, in ngspice at the trim codes recorded in
+`trim/codes.spice` on the same extraction. The sign-off command labels such a
+mixed run "on the schematic", and its log names `qlc_core` as extracted by
+Magic. The model row compares the model with an AC run of the same netlist in
+the model bench.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| f0 (GHz) | 2.4176 to 2.4664 | 2.4415 | 2.4479 | 2.4448 | 2.4387 | met, extracted |
-| Q_enh | 25 to 40 | 33.5 | 33.6 | 31.0 | 29.2 | met, extracted |
-| Gain at f0 (dB) | at least 6 | 10.74 | 10.80 | 8.95 | 11.13 | met, extracted |
-| Ring-down at the recorded code (dB) | at least 1 | 20.1 | 20.1 | 21.7 | 23.0 | met, extracted |
-| Ring-down at the next code (dB) | at least 1 | 17.5 | 16.6 | 19.7 | 19.3 | met, extracted |
-| IIP3 at -35 dBm a tone (dBm) | at least -25 | -20.0 | -19.3 | -18.0 | -19.6 | met, extracted |
-| Rejection at 2.142 GHz (dB), function | at least 14 | 18.6 | 18.7 | 18.1 | 17.4 | met, extracted |
-| Q_enh sigma/mean, 20 mismatch samples | at most 0.05 | 0.0126 | | | | met, extracted |
-| Power (mW) | at most 7.2 | 5.14 | | | | met, extracted |
-| Model Q_enh error (%) | at most 15 | 3.09 | 3.10 | 2.51 | 3.17 | met, model against extracted |
-| Noise figure (dB), stretch | at most 12 | 14.7 | 14.6 | 15.5 | 13.4 | missed, extracted |
-| High Q_enh, stretch | 55 to 70 | 65.7 | | | | met, extracted |
-| High-Q ring-down (dB), stretch | at least 1 | 10.4 | | | | met, extracted |
+| f0 (GHz) | 2.4176 to 2.4664 | 2.4488 | 2.4398 | 2.4367 | 2.4448 | met, extracted |
+| Q_enh | 25 to 40 | 29.9 | 33.3 | 30.6 | 29.6 | met, extracted |
+| Gain at f0 (dB) | at least 6 | 9.73 | 10.64 | 8.74 | 11.21 | met, extracted |
+| Ring-down at the recorded code (dB) | at least 1 | 22.6 | 20.1 | 21.8 | 22.9 | met, extracted |
+| Ring-down at the next code (dB) | at least 1 | 19.9 | 16.6 | 19.8 | 19.2 | met, extracted |
+| IIP3 at -35 dBm a tone (dBm) | at least -25 | -18.8 | -19.5 | -18.1 | -19.4 | met, extracted |
+| Rejection at 2.142 GHz (dB), function | at least 14 | 17.8 | 18.5 | 17.7 | 17.6 | met, extracted |
+| Q_enh sigma/mean, 20 mismatch samples | at most 0.05 | 0.0112 | | | | met, extracted |
+| Power (mW) | at most 7.2 | 5.11 | | | | met, extracted |
+| Model Q_enh error (%) | at most 15 | 2.88 | 2.97 | 2.47 | 3.24 | met, model against extracted |
+| Noise figure (dB), stretch | at most 12 | 14.6 | 14.6 | 15.5 | 13.4 | missed, extracted |
+| High Q_enh, stretch | 55 to 70 | 68.4 | | | | met, extracted |
+| High-Q ring-down (dB), stretch | at least 1 | 10.1 | | | | met, extracted |
 
 The noise figure misses its stretch row after three recorded attempts on the
 input stage (`doc/design_notes.rst`, note 21). The attempts that meet it on
 the schematic take the small-signal IIP3 at ff_cold below -25 dBm, so the
 stage is unchanged.
 
-The project adds rows of its own, all met in the same run. The trim bench
-repeats the code search on the extracted netlist and gave the recorded codes
-at every corner, with bank codes 14, 5, 5 and 26 (allowed 3 to 28). Its range
-rows hold Q at tail code 0 at most 26 (1/Q at least 0.0413, Q = 24.2 at
-ss_cold) and code 15 at Q = 38 or more, or unstable (1/Q at most 0.0157, Q =
-63.9 at ss_hot), with the largest step from the recorded code 21.5% (ss_cold)
-against 30%. The ring bench reads the tank nodes. Its kick stays at or below
-20 mV (7.7 to 9.6 mV) and the tank swing in the late window at most 20 mV
-(0.30 to 0.72 mV). Over 20 mismatch samples at ff_cold every sample rings
-down at the recorded code (22.7 dB or more) and at the next code (18.9 dB or
-more, late swing at most 0.58 mV).
+The kick and the divider put about 9 fF on each tank node and each output,
+which moved f0 down by 0.27% at tt, so the codes were recorded again with
+`make trim` and `make crossings` (bank codes 13, 5, 5 and 25). The project's
+own rows of the trim search, its range (1/Q at tail code 0 at least 0.0416,
+at code 15 at most 0.0162), its step (21.1% at most), the ring bench's kick
+(7.6 to 9.6 mV) and late swing, and the ring-down over 20 mismatch samples at
+ff_cold are held in the same run. The calibration blocks have rows of their
+own at every corner: the strong setting's swing at bank codes 0 and 31 (at
+least 177 mV at ss_hot), the kick (16.1 to 20.4 mV, at most 11.2 fF a
+node), the divider (sensitivity 0.69 to 0.84 mV on the tank at 2.9 GHz, no
+edge with the tank quiet, at most 8.5 fF a node and 0.011 uA when off) and
+the reference-alive detector.
 
 The model, `qlc/model.py`, evaluates the parallel form from block
 simulations at each corner: operating points of the pair on its own DAC at
 every tail code, AC runs of the bank unit on and off, the input stage, the
 buffers with their loads and the C_PC plates, and the wiring capacitance of
-the extracted core. Its bench meets the model_q row at every corner in the
-same run (2.51 to 3.17%), and its own f0 at the recorded codes lies in the 1%
-window (row model_f0, 2.4335 to 2.4405 GHz). Over the bench's nine code pairs
-its f0 is within 0.5% and its Q_enh within 7.6% of AC runs where Q is up to
-70. At the tt codes Q_enh drifts from 82.7 at -40 C to 22.4 at 85 C on the
-transistors, so Q must be trimmed again over temperature
-(`doc/tables/model_*.rst`, `make model`).
+the extracted core, and the static kick and the disabled divider on the tank
+and the outputs. Its bench meets the model_q row at every corner in the same
+run (2.47 to 3.24%), and its own f0 at the recorded codes lies in the 1%
+window (row model_f0, 2.4285 to 2.4419 GHz). The model's tables
+(`doc/tables/model_*.rst`, `make model`) were recorded before the calibration
+blocks were added and were not run again. At the tt codes of that record
+Q_enh drifts from 82.7 at -40 C to 22.4 at 85 C on the transistors, which is
+why the filter calibrates itself.
 
 The drawn core has its own configuration, `signoff/qlc_core.toml`, in which
 it passes the kit's KLayout DRC deck and Magic's DRC with zero errors, LVS
@@ -116,12 +121,13 @@ both ends. The core measures about 59 by 254 um (14977 um2).
 The crossings of the corner ranges (ss at 1.98 V and -40 C, ff at 1.62 V and
 85 C, and ss devices with low passives and ff devices with high passives at
 -40 C and 85 C) run in `signoff/qlc_crossings.toml` at their own recorded
-codes, and every row there is met on the extracted core: Q from 30.0 to 33.9,
-gain at least 8.8 dB, f0 within 0.24%, the trim range and ring-down rows, and
-power at most 5.7 mW (`doc/tables/crossings.rst`, `make crossings`).
+codes, with the calibration chain and the calibration blocks' rows at each
+(`doc/tables/crossings.rst` holds the trim, ac, ring and power figures of
+`make crossings`).
 
 The sweeps too long for the sign-off run were recorded on the same extracted
-core with `make records`. Over 100 mismatch samples at tt, Q_enh has a
+core with `make records`, before the calibration blocks were added to the
+tank, and were not run again for this revision. Over 100 mismatch samples at tt, Q_enh has a
 sigma/mean of 1.6% (`doc/tables/mismatch_tt.rst`). The IIP3 with -45 dBm
 tones is -22.2 dBm at tt and -22.3 dBm at ff_cold, 2.7 dB inside the row, and
 it reads about 2 dB better at the row's -35 dBm, because the third-order
@@ -132,7 +138,13 @@ every tail code at every corner and crossing is in
 `doc/tables/q_tail_code_qlc_bandpass.rst` and
 `doc/tables/q_tail_code_qlc_crossings.rst`.
 
-Four planted faults are caught in the same runs. C_PC drawn and netlisted at
+The planted faults run in the same runs. The controller whose enables ignore
+the reference-alive detector fails controller_failures. The controller that
+searches the threshold at the middle bank code (review R21) picks tail code 4
+at ss_cold, but it ends in cal_fail at ss_hot, which the calibrate bench
+reports as an error rather than a figure, so the fault check does not count
+cal_q as going from pass to fail and the fault stays a listed miss. C_PC drawn
+and netlisted at
 its schematic-only size fails f0, the DAC's bit-3 units marked as bit 0 in
 both views fail ring_next, the bank plates drawn and netlisted at 3.15 um
 instead of 3.315 um move the model's f0 out of its window (row model_f0), and
@@ -170,7 +182,35 @@ RTL runs in Icarus against a tank model built from both, and the filter is
 then simulated on transistors at the codes that it chose. The cal_confirm
 bench repeats the recorded transients on the netlist judged.
 
-@@CAL_TABLE@@
+The table gives the codes that the controller chose and the filter's figures
+at those codes, from the calibrate bench of the `make check` run on a clean
+clone (`signoff run signoff/qlc_bandpass.toml`), on the extracted core with
+the other blocks as schematics.
+
+| Corner | Bank code | Tail code | Threshold (half units) | f0 (GHz) | Q_enh | Gain (dB) | Ring-down, code / next (dB) | Time (cycles) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 5 | 28 | 2.4488 | 29.92 | 9.73 | 22.6 / 19.9 | 1484 |
+| ss_cold | 5 | 2 | 16 | 2.4398 | 33.26 | 10.64 | 20.1 / 16.6 | 1484 |
+| ss_hot | 4 | 9 | 41 | 2.4533 | 31.94 | 9.17 | 21.2 / 19.2 | 1484 |
+| ff_cold | 26 | 2 | 18 | 2.4332 | 29.17 | 11.06 | 22.9 / 19.2 | 1484 |
+
+Every calibrated row is met at the four corners: f0 within 0.46% of 2.442 GHz,
+Q_enh from 29.2 to 33.3, ring-down at the chosen and the next code, and 1484
+reference cycles (46 us) against 9600. The map was fitted on the detected
+thresholds of all ten corners and crossings (`doc/design_notes.rst`, note 27),
+where it picks codes with Q_enh from 28.1 to 34.2 in the recorded AC sweeps.
+The controller's testbench passes every case with no failure, its longest
+calibration taking 1748 cycles, and the flow routes it on sky130hd with
+setup and hold slack of at least 0.09 ns at the slow and fast corners and no
+DRC or antenna violation (8351 um2, `signoff sim` of the controller and flow
+benches before the run). Two faults are planted in the controller: a
+threshold searched at the middle bank code (review R21), which stays a listed
+miss (section 2), and enables that ignore the reference-alive detector, which
+the testbench catches with 13048 failed checks.
+
+The calibration over temperature (`make cal-temperature`) and the
+co-simulation of the transistor divider and tank with the RTL are not run
+and stand in `signoff/pending`.
 
 ## 4 Ports
 
