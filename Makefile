@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 JOBS    := 4
 
 .PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
-        model datasheet rtl flow calibration cal-temperature
+        model datasheet rtl flow calibration cal-temperature cosim
 
 all: check
 
@@ -49,10 +49,12 @@ sizing:
 # ---------------------------------------------------------------- calibration
 # The controller's testbench and its place and route, as the sign-off run calls them.
 rtl:
-	$(PYTHON) -m qlc.logic bench
+	mkdir -p build/work/rtl
+	SIGNOFF_DIR=$(CURDIR)/build/work/rtl $(PYTHON) -m qlc.logic bench
 
 flow:
-	$(PYTHON) -m qlc.logic flow
+	mkdir -p build/work/flow_run
+	SIGNOFF_DIR=$(CURDIR)/build/work/flow_run $(PYTHON) -m qlc.logic flow
 
 # Transistor figures of the calibration too long for the sign-off run, at every
 # corner and crossing, into trim/calibration.txt.
@@ -62,6 +64,11 @@ calibration: layout
 # Codes calibrated at 27 C, held at -40 C and 85 C, and calibrated again there.
 cal-temperature: layout
 	$(PYTHON) -m qlc.records cal-temperature --jobs $(JOBS)
+
+# The controller's RTL in d_cosim driving the filter on transistors at tt,
+# for its first count and one threshold test, into doc/tables/cosim.rst.
+cosim: layout
+	$(PYTHON) -m qlc.cosim record
 
 # ---------------------------------------------------------------- model and datasheet
 # The model's tables come from the model bench at every corner and over

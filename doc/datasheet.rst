@@ -427,15 +427,31 @@ step bounds the calibrated f0 error at about 0.8%.
 ----------------
 
 A calibration holds Q_enh in its band only near the temperature at which it
-ran. At the codes recorded for tt, the AC runs of the model bench give Q_enh
-from 43.8 at 0 C to 27.9 at 50 C (section 6, on the extracted core before the
-calibration blocks were added to the tank), so Q_enh leaves the band below
-about 8 C and above about 66 C, linear in 1/Q between the points. A
-calibration at 27 C must therefore be repeated after the temperature has
-fallen by about 15 C or risen by about 35 C, which leaves a margin for the
-other corners. The generated table of codes calibrated at 27 C, held at
--40 C and 85 C and calibrated again there (``make cal-temperature``) was not
-run, and stands in ``signoff/pending``.
+ran. The table gives Q_enh at the codes calibrated at 27 C for each process
+at 1.8 V, held at -40 C and 85 C, and the codes and figures of a calibration
+run again there. It comes from ``make cal-temperature`` (the calibrate bench
+of ``signoff/records/qlc_temperature.toml`` on the extracted core, with the
+transistor figures of its nine corners recorded by the same target), and is
+kept in ``doc/tables/cal_temperature.rst``.
+
+=======  ========  ==========  ===========  ============  ===========
+Process  Temp (C)  27 C codes  Q_enh, held  Recalibrated  Q_enh again
+=======  ========  ==========  ===========  ============  ===========
+tt       -40       13/5        62.38        14/2          30.94
+tt       85        13/5        21.00        13/9          29.69
+ss       -40       5/5         74.97        5/2           33.80
+ss       85        5/5         22.22        4/9           32.74
+ff       -40       25/6        68.56        26/2          28.77
+ff       85        25/6        21.48        25/10         30.86
+=======  ========  ==========  ===========  ============  ===========
+
+Linear in 1/Q between the three points, Q_enh stays between 25 and 40 at
+the 27 C codes from -5 C to 54 C at tt, 3 C to 64 C at ss and 1 C to 60 C
+at ff, while f0 moves by less than 0.1%. A calibration must therefore be
+repeated once the temperature has moved by 20 C from the last one, which
+leaves a margin of at least 4 C at every process. Calibrated again at
+-40 C and 85 C, Q_enh lies between 28.8 and 33.8 and f0 between 2.4322 and
+2.4563 GHz.
 
 12.5 Controller
 ---------------
@@ -461,6 +477,25 @@ Antenna violations         0
 Area (um²)                 8351
 Longest calibration        1748 cycles (testbench)
 =========================  ===============================
+
+12.6 Co-simulation
+------------------
+
+The controller's RTL was run in Icarus inside ngspice (d_cosim), driving the
+filter on the extracted core at tt, with the transistor divider's output
+fed back and a window of 8 reference cycles (``make cosim``). The table
+gives the run's figures, from ``doc/tables/cosim.rst``. The threshold test
+is entered by a preload of the controller's verify test at the recorded
+bank code, because the bank search before it would take microseconds of
+transistor time.
+
+====================================  ========================
+Figure                                Value
+====================================  ========================
+First count, bank code 16             38 (37.6 expected)
+Verify test at setting 28, code 13    grows, cal_done, tail 5
+Verify test at setting 27, code 13    no growth, cal_fail
+====================================  ========================
 
 13 Layout
 =========

@@ -391,7 +391,13 @@ code. A least-squares line gives code = 0.2881 s - 2.748, with s the
 detected threshold in half units, which the controller holds as
 ``(18 s - 144) >> 6`` (the offset carries half a step for rounding). The
 table gives the codes it picks and Q_enh there and at the next code, from
-the recorded AC sweeps on the extracted core.
+the recorded AC sweeps on the extracted core. The rows of ss_cold_hv and
+ss_low_cold are from their second record (note 29); the line was fitted on
+the first, and a fit on the second gives code = 0.2918 s - 2.914, or
+``(19 s - 154) >> 6``. The landed map was kept, because it picks the code
+nearest the ideal one at nine of the ten corners (all but ff_high_cold,
+1 for 1.64), as the refitted one does (all but ss_low_hot, 12 for 11.46),
+and every code it picks keeps Q_enh between 28.1 and 34.2.
 
 ============  ===  =====  ====  =====  =====
 Corner        s    ideal  code  Q      next
@@ -400,9 +406,9 @@ tt            28   5.40   5     29.91  34.09
 ss_cold       16   1.68   2     33.24  40.25
 ss_hot        41   8.88   9     31.94  35.39
 ff_cold       18   2.43   2     29.16  34.79
-ss_cold_hv    15   1.53   1     28.70  34.21
+ss_cold_hv    16   1.52   2     34.23  41.82
 ff_hot_lv     45   10.32  10    30.55  33.79
-ss_low_cold   19   2.74   3     32.87  39.28
+ss_low_cold   20   2.73   3     32.89  39.30
 ss_low_hot    50   11.46  11    30.29  33.11
 ff_high_cold  15   1.64   1     28.05  33.59
 ff_high_hot   37   8.23   8     30.75  34.38
@@ -420,9 +426,44 @@ one.
 The planted controller that searches the threshold at the middle bank code
 picks tail code 4 at ss_cold, where Q_enh leaves its band, but at ss_hot the
 threshold at bank code 16 lies above the search range and the controller
-ends in ``cal_fail``. The calibrate bench then stops without a figure, which
-signoff counts as an error of the cal_q row rather than an item going from
-pass to fail, so the fault check does not count the fault as caught. The
-fault stays in ``signoff/pending`` as a listed miss. The mend is to report a
-failed calibration as a figure of its own with the filter at the pin codes
-it falls back to, which was not done in this revision.
+ends in ``cal_fail``. The calibrate bench stopped there without a figure,
+which signoff counts as an error of the cal_q row rather than an item going
+from pass to fail, so the fault check did not count the fault as caught, and
+it was listed as a miss. The bench now reports ``cal_fail`` as a figure of
+its own (row ``cal_fail``, at most 0, at every corner and crossing), and
+where the controller fails it judges the filter at the pin codes that it
+falls back to, since ``code_sel`` takes the controller's codes only with
+their valid bit. The fault still names the cal_q row, which goes from pass
+to fail at ss_cold.
+
+29 A stale detection record and a tied trim choice at the crossings
+===================================================================
+
+The clean-clone run of the crossings failed two rows. cal_confirm found that
+at ss_cold_hv and ss_low_cold the recorded detected setting (15 and 19 half
+units) no longer grew with the final divider in the run, because those
+detection transients had run on the divider before its plate capacitances
+were added (note 26). Both were recorded again (``python3 -m qlc.calibrate
+record --config signoff/qlc_crossings.toml --corner ss_cold_hv --corner
+ss_low_cold``), which gave 16 and 20, with the setting below not growing;
+the strong offsets moved by less than 0.001%. The controller's corner tables
+were written again by the same run, and its testbench passes them (``make
+rtl``: 0 failures, 1748 cycles at most).
+
+The trim bench at ff_high_cold chose qcode_high 4 where 5 was recorded. Its
+rule takes the tail code whose Q_enh is nearest 62.5, and the two codes lie
+9.65 and 9.53 from it (52.85 and 72.03), so a change of 0.1 in Q flips the
+choice. The crossings' codes were recorded again on the landed netlist
+(``python3 -m qlc.trim record --config signoff/qlc_crossings.toml``); only
+that code changed. No crossing row uses qcode_high.
+
+30 Double clocking through the logic bridge
+==========================================
+
+The first co-simulation deck read div_clk through an ``adc_bridge`` with
+its low and high thresholds apart, which passes an unknown state between
+them. Icarus counts both 0 to x and x to 1 as rising edges, so a flop of
+the controller toggled twice on one divided edge in a short trial run. The
+bridge now has a single threshold at half the supply. The d_cosim model's
+own delay, 1 ns unless set, is set to 350 ps as the clock-to-output of the
+controller's flops.

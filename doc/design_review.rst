@@ -195,10 +195,12 @@ and the test or run that covers it.
        extension and 16 strong units) far above threshold at every bank code,
        then the threshold at the final bank code. An empty window ends in
        ``cal_fail``.
-     - The calibrate bench (rows ``cal_f0``, ``cal_q``, ``cal_ring_code``,
-       ``cal_ring_next``) at every locked corner and crossing, and the
-       planted fault ``cal_threshold_middle_bank``, which must fail
-       ``cal_q``. The testbench's tables and its empty-window case.
+     - The calibrate bench (rows ``cal_fail``, ``cal_f0``, ``cal_q``,
+       ``cal_ring_code``, ``cal_ring_next``) at every locked corner and
+       crossing, and the planted fault ``cal_threshold_middle_bank``, which
+       must fail ``cal_q`` (at ss_cold it picks tail code 4, and at ss_hot
+       it ends in cal_fail, where the filter is judged at its pin codes).
+       The testbench's tables and its empty-window case.
    * - R22
      - A divider that needs 60 mV reads the large-signal threshold, 1 to 8
        units high at the cold corners, where the map tolerates 0.3 code.

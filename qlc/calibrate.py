@@ -321,7 +321,7 @@ def filter_at(tank, fcode, qcode):
 def chain():
     """The calibration at one corner: AC tables on the netlist judged with the recorded
     transistor figures, the controller in Icarus, then the filter on transistors at
-    the codes it chose."""
+    the codes it chose, or at its pin codes where the controller ends in cal_fail."""
     folder, corner, vdd = corner_context()
     record = recorded_corner(corner)
     final = record["fcode"]
@@ -334,12 +334,16 @@ def chain():
         tank_table(table, strong, record["offset_pct"], spread(thresholds), detection)
         result = controller(folder, table)
         if result["cal_fail"]:
-            raise CalibrationError(f"the controller ended in cal_fail at {corner}")
+            # No valid bit, so code_sel keeps the pins: the filter stays at the
+            # corner's pin (recorded trim) codes, and is judged there.
+            pins = recorded(int(os.environ["SIGNOFF_CORNER_ID"]))
+            result.update(fcode_cal=pins["fcode"], qcode_cal=pins["qcode"], threshold=-1)
         chosen = filter_at(tank, result["fcode_cal"], result["qcode_cal"])
     finally:
         tank.close()
     rings = ring_deck(folder, result["fcode_cal"], result["qcode_cal"])
 
+    print(f"cal_fail = {int(result['cal_fail'])}")
     print(f"cal_fcode = {result['fcode_cal']}")
     print(f"cal_qcode = {result['qcode_cal']}")
     print(f"cal_threshold = {result['threshold']}")
@@ -351,7 +355,7 @@ def chain():
     print(f"cal_late_next_mv = {rings['next'][1]:.4g}")
     print(f"cal_cycles = {result['cal_cycles']}")
     print(f"cal_controller_failures = {result['failures']}")
-    print(f"cal_bank_match = {int(result['fcode_cal'] == final)}")
+    print(f"cal_bank_match = {int(not result['cal_fail'] and result['fcode_cal'] == final)}")
     return 0
 
 

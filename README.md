@@ -141,9 +141,9 @@ every tail code at every corner and crossing is in
 The planted faults run in the same runs. The controller whose enables ignore
 the reference-alive detector fails controller_failures. The controller that
 searches the threshold at the middle bank code (review R21) picks tail code 4
-at ss_cold, but it ends in cal_fail at ss_hot, which the calibrate bench
-reports as an error rather than a figure, so the fault check does not count
-cal_q as going from pass to fail and the fault stays a listed miss. C_PC drawn
+at ss_cold, where Q_enh is 50.3, and fails cal_q. At ss_hot it ends in
+cal_fail, and the calibrate bench then judges the filter at the pin codes
+that it falls back to (Q_enh 30.6). C_PC drawn
 and netlisted at
 its schematic-only size fails f0, the DAC's bit-3 units marked as bit 0 in
 both views fail ring_next, the bank plates drawn and netlisted at 3.15 um
@@ -204,13 +204,24 @@ calibration taking 1748 cycles, and the flow routes it on sky130hd with
 setup and hold slack of at least 0.09 ns at the slow and fast corners and no
 DRC or antenna violation (8351 um2, `signoff sim` of the controller and flow
 benches before the run). Two faults are planted in the controller: a
-threshold searched at the middle bank code (review R21), which stays a listed
-miss (section 2), and enables that ignore the reference-alive detector, which
+threshold searched at the middle bank code (review R21), which fails cal_q
+(section 2), and enables that ignore the reference-alive detector, which
 the testbench catches with 13048 failed checks.
 
-The calibration over temperature (`make cal-temperature`) and the
-co-simulation of the transistor divider and tank with the RTL are not run
-and stand in `signoff/pending`.
+Calibrated at 27 C and held, the codes keep Q_enh between 25 and 40 from
+-5 C to 54 C at tt, 3 C to 64 C at ss and 1 C to 60 C at ff, and a
+calibration run again at -40 C or 85 C gives Q_enh from 28.8 to 33.8
+(`make cal-temperature`, on the extracted core,
+`doc/tables/cal_temperature.rst`). The radio must therefore calibrate again
+once the temperature has moved by 20 C.
+
+The controller's RTL was also co-simulated with the filter on transistors at
+tt, in ngspice with d_cosim and Icarus, and a window cut to 8 reference
+cycles (`make cosim`, `doc/tables/cosim.rst`). Its first count read 38
+divided edges against 37.6 expected from the oscillation in the window, and
+its verify test, preloaded at bank code 13, grew at the detected setting of
+28 half units (cal_done, tail code 5) and not at 27 (cal_fail), as the
+record predicts.
 
 ## 4 Ports
 
