@@ -39,18 +39,18 @@ a_inputs  [refclk rst_n cal ref_alive div_clk]
 * The wrapper packs the ports most significant bit first, in the order below.
 a_controller  [d_refclk d_rst_n d_cal d_ref_alive d_div_clk]
 +             [d_fcode4 d_fcode3 d_fcode2 d_fcode1 d_fcode0 d_qcode3 d_qcode2 d_qcode1 d_qcode0
-+              d_en_fine d_en_ext d_en_strong d_kick d_en_div d_cal_done d_cal_fail]  controller
++              d_en_fine d_en_ext d_en_strong d_kick d_en_div d_div_clear d_cal_done d_cal_fail]  controller
 .model controller  d_cosim  simulation="ivlng"  sim_args=["qlc_cal_cosim.vvp"]  delay={clock_to_q}
 
 a_outputs  [d_fcode4 d_fcode3 d_fcode2 d_fcode1 d_fcode0 d_qcode3 d_qcode2 d_qcode1 d_qcode0
-+           d_en_fine d_en_ext d_en_strong d_kick d_en_div]
++           d_en_fine d_en_ext d_en_strong d_kick d_en_div d_div_clear]
 +          [fcode4 fcode3 fcode2 fcode1 fcode0 qcode3 qcode2 qcode1 qcode0
-+           en_fine en_ext en_strong kick en_div]  logic_out
++           en_fine en_ext en_strong kick en_div div_clear]  logic_out
 .model logic_out  dac_bridge  out_low=0  out_high={vdd}  t_rise={logic_edge}  t_fall={logic_edge}
 
 * ---------------------------------------------------------------- filter
 xdut  vdd  0  inp  inn  outp  outn  iref  fcode0  fcode1  fcode2  fcode3  fcode4
-+     qcode0  qcode1  qcode2  qcode3  en_fine  en_ext  en_strong  kick  en_div  div_clk
++     qcode0  qcode1  qcode2  qcode3  en_fine  en_ext  en_strong  kick  en_div  div_clear  div_clk
 +     refclk  cal  ref_alive  qlc_filter
 
 c_div_clk    div_clk    0  20f
@@ -65,10 +65,10 @@ c_load_n     outn       0  200f
 
 .control
 option num_threads=1
-save xdut.tankp xdut.tankn div_clk ref_alive en_strong
+save xdut.tankp xdut.tankn div_clk ref_alive en_strong div_clear
 tran 4p 820n 0 4p
 let tank = v(xdut.tankp) - v(xdut.tankn)
-wrdata cosim.dat tank v(div_clk) v(ref_alive) v(en_strong)
+wrdata cosim.dat tank v(div_clk) v(ref_alive) v(en_strong) v(div_clear)
 .endc
 
 .end

@@ -51,7 +51,7 @@ v_probe_p  outp          inp     dc 0  ac  0.5
 v_probe_n  outn          inn     dc 0  ac -0.5
 v_enable   enable_drive  0       pwl(0 {vdd * enable_from}  1n {vdd * enable_from}  1.1n {vdd * enable_on})
 r_enable   enable_drive  enable  1k
-xdut       inp  inn  div_clk  enable  nbias  vdd_div  0  qlc_divider
+xdut       inp  inn  div_clk  enable  0  nbias  vdd_div  0  qlc_divider
 c_load     div_clk       0       20f
 
 * ---------------------------------------------------------------- flags

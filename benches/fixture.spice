@@ -46,12 +46,14 @@ r_q3  pin_q3  qcode3  1k
 * modelled as 1 kohm drivers, and its kick as one rising edge at kick_at.
 .param fine_run = 0  ext_run = 0  strong_run = 0  div_run = 0  cal_run = 0
 .param kick_at = 1
+.param clear_run = 0  clear_until = 1
 v_fine    pin_fine    0  {vdd * fine_run}
 v_ext     pin_ext     0  {vdd * ext_run}
 v_strong  pin_strong  0  {vdd * strong_run}
 v_div     pin_div     0  {vdd * div_run}
 v_cal     pin_cal     0  {vdd * cal_run}
 v_kick    pin_kick    0  pwl(0 0  {kick_at} 0  {kick_at + 50p} {vdd})
+v_clear   pin_clear   0  pwl(0 {vdd * clear_run}  {clear_until} {vdd * clear_run}  {clear_until + 50p} 0)
 v_refclk  pin_refclk  0  0
 r_fine    pin_fine    en_fine    1k
 r_ext     pin_ext     en_ext     1k
@@ -59,6 +61,7 @@ r_strong  pin_strong  en_strong  1k
 r_div     pin_div     en_div     1k
 r_cal     pin_cal     cal        1k
 r_kick    pin_kick    kick       1k
+r_clear   pin_clear   div_clear  1k
 r_refclk  pin_refclk  refclk     1k
 
 * ---------------------------------------------------------------- controller inputs
@@ -67,7 +70,7 @@ c_ref_alive  ref_alive  0  5f
 
 * ---------------------------------------------------------------- filter
 xdut  vdd  0  inp  inn  outp  outn  iref  fcode0  fcode1  fcode2  fcode3  fcode4
-+     qcode0  qcode1  qcode2  qcode3  en_fine  en_ext  en_strong  kick  en_div  div_clk
++     qcode0  qcode1  qcode2  qcode3  en_fine  en_ext  en_strong  kick  en_div  div_clear  div_clk
 +     refclk  cal  ref_alive  qlc_filter
 
 * ---------------------------------------------------------------- mixer load

@@ -68,11 +68,21 @@ xm_td_p   qd    clk   s    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15    ad=0.
 .ends qlc_div_toggle
 
 * ---------------------------------------------------------------- divider
-.subckt qlc_divider inp inn div_clk enable nbias vdd vss
+.subckt qlc_divider inp inn div_clk enable clear nbias vdd vss
 
 * enable
 xm_en_n  enable_b  enable  vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15    ad=0.1885  as=0.1885  pd=1.88  ps=1.88
 xm_en_p  enable_b  enable  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18
+
+* toggle reset
+* The static stages are held at zero while enable is low or clear is high,
+* so each test of the tank starts the count from reset.
+xm_cl_n   clear_b   clear     vss     vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
+xm_cl_p   clear_b   clear     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+xm_rs_n1  toggle_rst  enable  rs_mid  vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18  ; two in series
+xm_rs_n2  rs_mid    clear_b   vss     vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+xm_rs_p1  toggle_rst  enable  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+xm_rs_p2  toggle_rst  clear_b vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
 
 * bias
 * One unit is taken from nbias (70 fF of gate) and scaled up locally. With
@@ -152,9 +162,9 @@ xm_cv_i_n  ck1  cvx     vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15       
 xm_cv_i_p  ck1  cvx     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * static stages
-x_t1  ck1  q1  qd1  enable_b  vdd  vss  qlc_div_toggle
-x_t2  q1   q2  qd2  enable_b  vdd  vss  qlc_div_toggle
-x_t3  q2   q3  qd3  enable_b  vdd  vss  qlc_div_toggle
+x_t1  ck1  q1  qd1  toggle_rst  vdd  vss  qlc_div_toggle
+x_t2  q1   q2  qd2  toggle_rst  vdd  vss  qlc_div_toggle
+x_t3  q2   q3  qd3  toggle_rst  vdd  vss  qlc_div_toggle
 
 * output, low in filter mode
 xm_o_n1  div_clk  qd3       vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 20 fF in 0.1 ns

@@ -26,6 +26,7 @@ CONFIG    = "signoff/records/qlc_cosim.toml"
 RECORD    = "record_cosim"
 BENCHES   = ("cosim", "cosim_at", "cosim_below")
 COUNT_TOLERANCE = 1          # counts, one divided edge at either end of the window
+COLUMNS         = 10         # time and value of tank, div_clk, ref_alive, en_strong and div_clear
 THRESHOLD_STOP  = "850n"     # the preloaded test ends in IDLE near 760 ns
 
 
@@ -104,6 +105,15 @@ def first_count(steps):
     return opened, closed, reading
 
 
+def release(time_s, clear, after, level):
+    """The first fall of the toggle reset through level after a time."""
+    time_s, high = np.asarray(time_s, float), np.asarray(clear, float) >= level
+    falls = np.flatnonzero(high[:-1] & ~high[1:] & (time_s[1:] > after))
+    if not falls.size:
+        raise CosimError("div_clear never fell after the kick")
+    return time_s[falls[0] + 1]
+
+
 def threshold_test(steps, trial):
     """The kick of the preloaded verify test and the controller's verdict after it."""
     listening = next((step for step in steps if step["state"] == "LISTENING" and step["setting"] == trial), None)
@@ -132,10 +142,10 @@ def bench(stop=None):
     steps = trace(output)
     opened, closed, reading = first_count(steps)
     try:
-        table = read_table(folder / "cosim.dat", 8)
+        table = read_table(folder / "cosim.dat", COLUMNS)
     except DataError as error:
         raise CosimError(str(error)) from None
-    time_s, tank, div_clk, alive = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    time_s, tank, div_clk, alive, clear = table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 9]
 
     span = (opened["time"], closed["time"])
     f_osc = oscillation_frequency(time_s, tank, span)
@@ -145,6 +155,8 @@ def bench(stop=None):
     if not alive_high.size:
         raise CosimError("ref_alive never rose")
     alive_at = time_s[alive_high[0]]
+    inside = (time_s >= entered(steps, "SETTLING")["time"]) & (time_s <= reading["time"])
+    clear_low = int(np.all(clear[inside] < vdd / 2))
 
     print(f"cosim_fcode = {opened['fcode']}")
     print(f"cosim_window_ns = {1e9 * (span[1] - span[0]):.4g}")
@@ -154,6 +166,7 @@ def bench(stop=None):
     print(f"cosim_count_expected = {expected:.4g}")
     print(f"cosim_count_error = {error:.3g}")
     print(f"cosim_count_match = {int(abs(error) <= COUNT_TOLERANCE)}")
+    print(f"cosim_clear_low = {clear_low}")
     print(f"cosim_alive_ns = {1e9 * alive_at:.4g}")
     print(f"cosim_settling_ns = {1e9 * entered(steps, 'SETTLING')['time']:.4g}")
     print(f"cosim_read_ns = {1e9 * reading['time']:.4g}")
@@ -175,14 +188,16 @@ def threshold(below=False, stop=THRESHOLD_STOP):
 
     listening, ended = threshold_test(trace(output), trial)
     try:
-        table = read_table(folder / "cosim.dat", 8)
+        table = read_table(folder / "cosim.dat", COLUMNS)
     except DataError as error:
         raise CosimError(str(error)) from None
-    time_s, div_clk = table[:, 0], table[:, 3]
+    time_s, div_clk, clear = table[:, 0], table[:, 3], table[:, 9]
 
     # The kick leaves the controller on the rising edge that enters LISTENING.
     start, end = late_window()
     late_edges = rising_edges(time_s, div_clk, (listening["time"] + start, listening["time"] + end), vdd / 2)
+    released = release(time_s, clear, listening["time"], vdd / 2) - listening["time"]
+    grows = late_edges >= rtl_parameter("GROW_EDGES")
 
     print(f"cosim_fcode = {listening['fcode']}")
     print(f"cosim_setting = {trial}")
@@ -190,8 +205,9 @@ def threshold(below=False, stop=THRESHOLD_STOP):
     print(f"cosim_grows = {int(ended['done'])}")
     print(f"cosim_fail = {ended['fail']}")
     print(f"cosim_qcode = {ended['qcode'] if ended['done'] else -1}")
-    print(f"cosim_edges_agree = {int((late_edges > 0) == bool(ended['done']))}")
+    print(f"cosim_edges_agree = {int(grows == bool(ended['done']))}")
     print(f"cosim_kick_ns = {1e9 * listening['time']:.4g}")
+    print(f"cosim_release_ns = {1e9 * released:.4g}")
     print(f"cosim_end_ns = {1e9 * ended['time']:.4g}")
     print(f"cosim_wall_s = {wall:.0f}")
     return 0
@@ -226,6 +242,7 @@ def record(collect=False):
     window = rtl_parameter("COUNT_WINDOW", HARNESS)
     target = rtl_parameter("COUNT_TARGET", HARNESS)
     settle = rtl_parameter("SETTLE", HARNESS)
+    grow_edges = rtl_parameter("GROW_EDGES")
     count_rows = [["figure", "value"],
                   ["bank code of the first count", f"{count['cosim_fcode']:.0f}"],
                   ["window (ns)", f"{count['cosim_window_ns']:.4g}"],
@@ -234,6 +251,7 @@ def record(collect=False):
                   ["count read by the controller", f"{count['cosim_count']:.0f}"],
                   ["count expected, f_osc / 16 x window / 32 MHz", f"{count['cosim_count_expected']:.4g}"],
                   ["difference (counts)", f"{count['cosim_count_error']:.3g}"],
+                  ["div_clear low from SETTLING to the first reading", f"{count['cosim_clear_low']:.0f}"],
                   ["ref_alive high (ns)", f"{count['cosim_alive_ns']:.4g}"],
                   ["strong setting on, SETTLING entered (ns)", f"{count['cosim_settling_ns']:.4g}"],
                   ["first count read (ns)", f"{count['cosim_read_ns']:.4g}"],
@@ -242,14 +260,16 @@ def record(collect=False):
                  ["bank code", f"{at['cosim_fcode']:.0f}", f"{below['cosim_fcode']:.0f}"],
                  ["setting (half units)", f"{at['cosim_setting']:.0f}", f"{below['cosim_setting']:.0f}"],
                  ["kick, LISTENING entered (ns)", f"{at['cosim_kick_ns']:.4g}", f"{below['cosim_kick_ns']:.4g}"],
+                 ["div_clear released after the kick (ns)", f"{at['cosim_release_ns']:.4g}",
+                  f"{below['cosim_release_ns']:.4g}"],
                  ["divided edges in the late window", f"{at['cosim_late_edges']:.0f}", f"{below['cosim_late_edges']:.0f}"],
                  ["ended in cal_done", f"{at['cosim_grows']:.0f}", f"{below['cosim_grows']:.0f}"],
                  ["ended in cal_fail", f"{at['cosim_fail']:.0f}", f"{below['cosim_fail']:.0f}"],
                  ["mapped tail code", f"{at['cosim_qcode']:.0f}", "none"],
                  ["verdict agrees with the edges", f"{at['cosim_edges_agree']:.0f}", f"{below['cosim_edges_agree']:.0f}"],
                  ["ngspice wall time (s)", f"{at['cosim_wall_s']:.0f}", f"{below['cosim_wall_s']:.0f}"]]
-    met = (count["cosim_count_match"] and at["cosim_grows"] and not below["cosim_grows"]
-           and at["cosim_edges_agree"] and below["cosim_edges_agree"])
+    met = (count["cosim_count_match"] and count["cosim_clear_low"] and at["cosim_grows"]
+           and not below["cosim_grows"] and at["cosim_edges_agree"] and below["cosim_edges_agree"])
     heading = "Co-simulation of the controller and the filter at tt"
     text = [".. Generated by qlc/cosim.py (make cosim). Do not edit.", f".. Run: {command}", "",
             heading, "=" * len(heading), "",
@@ -268,8 +288,9 @@ def record(collect=False):
             "The threshold test comes only after the five counts of the bank search, so the harness",
             "preloads the controller into its verify test at the tt record's bank code, at the detected",
             "setting and at the one below it, at the first falling reference edge of SETTLING. The",
-            "quench, the kick, the late window and the map then run as in a calibration. The two runs",
-            "are given in the following table.", "",
+            "quench, the kick, the late window and the map then run as in a calibration. The divider's",
+            "toggles are held in reset by div_clear until the late window opens, and the test reads",
+            f"growth from {grow_edges} divided edges in it. The two runs are given in the following table.", "",
             *simple_table(test_rows), "",
             f"Every figure is {'as' if met else 'not as'} the record predicts: the detected setting grows "
             "and the one below it does not."]

@@ -20,7 +20,7 @@ TOP        = "qlc_cal_tb"
 DESIGN     = "qlc_cal"
 CORNERS    = ("slow", "fast")
 BENCH_KEYS = ("failures", "cal_cycles")
-CHAIN_KEYS = ("cal_fail", "cal_cycles", "failures")
+CHAIN_KEYS = ("cal_fail", "cal_cycles", "failures", "grow_edges")
 CODE_KEYS  = ("fcode_cal", "qcode_cal", "threshold")
 
 
@@ -187,7 +187,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.logic")
     actions = parser.add_subparsers(dest="action", required=True)
     actions.add_parser("bench", help="the controller's bench on every table")
-    chain_parser = actions.add_parser("chain", help="one calibration against one table")
+    chain_parser = actions.add_parser("chain", help="one calibration against one table, clean and with noise edges")
     chain_parser.add_argument("table")
     actions.add_parser("flow", help="the OpenROAD flow and its figures at each corner")
     args = parser.parse_args(argv)

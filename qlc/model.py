@@ -17,6 +17,7 @@ from qlc import trim
 from qlc.qextract import ExtractionError
 from qlc.sizing import inductor_parallel, pair_gm0, q_enhanced
 from qlc.wrdata import DataError, read_table
+from qlc.runs import record_cpu
 
 ROOT       = Path(__file__).resolve().parent.parent
 F_TARGET   = trim.F_TARGET
@@ -358,7 +359,7 @@ def block_deck(header, netlist):
               "xbuf_p  buf_p  buf_out_p  nbias_bias_buf  ncas_bias_buf  vdd  0  qlc_buffer",
               "xbuf_n  buf_n  buf_out_n  nbias_bias_buf  ncas_bias_buf  vdd  0  qlc_buffer",
               "c_buf_p  buf_out_p  0  200f", "c_buf_n  buf_out_n  0  200f",
-              "xdivider  buf_out_p  buf_out_n  div_clk  0  nbias_bias_buf  vdd  0  qlc_divider",
+              "xdivider  buf_out_p  buf_out_n  div_clk  0  0  nbias_bias_buf  vdd  0  qlc_divider",
               "c_div_clk  div_clk  0  20f",
               tank_sources("buf", "buf_p", "buf_n")]
 
@@ -568,6 +569,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    record_cpu()
     try:
         sys.exit(main(sys.argv[1:]))
     except (ModelError, trim.TrimError, KeyError) as error:

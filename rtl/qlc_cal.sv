@@ -12,6 +12,7 @@ module qlc_cal #(
   parameter int TAIL_SETTLE    = 2,
   parameter int LATE_START     = 6,
   parameter int TEST_END       = 9,
+  parameter int GROW_EDGES     = 4,
   parameter int STRONG_SETTING = 63,
   parameter int MAP_GAIN       = 18,
   parameter int MAP_OFFSET     = -144,
@@ -33,6 +34,7 @@ module qlc_cal #(
   output logic       en_ext,
   output logic       en_fine,
   output logic       en_div,
+  output logic       div_clear,
   output logic       kick
 );
 
@@ -49,6 +51,7 @@ module qlc_cal #(
   localparam int WAIT_LONGEST = larger(larger(larger(COUNT_WINDOW, SETTLE), larger(BANK_SETTLE, ACK_TIMEOUT)),
                                        larger(larger(QUENCH, TAIL_SETTLE), TEST_END + 1));
   localparam int TIMER_BITS   = $clog2(WAIT_LONGEST);
+  localparam int EDGE_BITS    = larger($clog2(GROW_EDGES), 1);
 
   localparam logic [COUNT_BITS-1:0] TARGET        = COUNT_BITS'(COUNT_TARGET);
   localparam logic [COUNT_BITS:0]   TARGET_TWICE  = (COUNT_BITS + 1)'(2 * COUNT_TARGET);
@@ -61,6 +64,7 @@ module qlc_cal #(
   localparam logic [TIMER_BITS-1:0] ARM_TIME      = TIMER_BITS'(LATE_START - 1);
   localparam logic [TIMER_BITS-1:0] READ_TIME     = TIMER_BITS'(TEST_END);
   localparam logic [5:0]            STRONG        = 6'(STRONG_SETTING);
+  localparam logic [EDGE_BITS-1:0]  EDGES_BEFORE  = EDGE_BITS'(GROW_EDGES - 1);
 
   typedef enum logic [3:0] {
     IDLE,
@@ -95,6 +99,7 @@ module qlc_cal #(
   logic                    window,        window_next;
   logic                    count_clear,   count_clear_next;
   logic                    detect_clear,  detect_clear_next;
+  logic                    toggle_clear,  toggle_clear_next;
   logic [4:0]              search_fcode,  search_fcode_next;
   logic [4:0]              bank,          bank_next;
   logic [2:0]              bit_index,     bit_index_next;
@@ -118,7 +123,8 @@ module qlc_cal #(
   logic                    count_clear_n;
   logic                    detect_clear_n;
   logic [COUNT_BITS-1:0]   count;
-  logic                    edge_seen;
+  logic [EDGE_BITS-1:0]    late_edges;
+  logic                    grown;
 
   // ---------------------------------------------------------------- synchronisers
   // Flops that would take a constant take rst_n or their own clear, which hold that
@@ -142,8 +148,9 @@ module qlc_cal #(
   // CDC: window acknowledgement, div_clk to refclk, two-flop synchroniser
   qlc_sync ack_sync (.clk(refclk), .rst_n(reset_n), .d(window_div), .q(ack));
 
-  // CDC: edge flag, div_clk to refclk, two-flop synchroniser
-  qlc_sync grew_sync (.clk(refclk), .rst_n(reset_n), .d(edge_seen), .q(grew));
+  // CDC: growth flag, div_clk to refclk, two-flop synchroniser
+  // The flag is a flop of its own, so no decode of the edge counter reaches the synchroniser.
+  qlc_sync grew_sync (.clk(refclk), .rst_n(reset_n), .d(grown), .q(grew));
 
   // ---------------------------------------------------------------- tank count
   // CDC: count clear, refclk to div_clk, asynchronous clear
@@ -163,11 +170,18 @@ module qlc_cal #(
   // CDC: detector clear, refclk to div_clk, asynchronous clear
   assign detect_clear_n = rst_n & ~detect_clear;
 
+  // Growth is GROW_EDGES divided edges, because noise alone can make a lone edge.
+  // The first edge after the release changes only the lowest counter bit, so an
+  // edge close to the release can be lost but cannot corrupt the count.
   always_ff @(posedge div_clk or negedge detect_clear_n) begin
-    if (!detect_clear_n)
-      edge_seen <= 1'b0;
-    else
-      edge_seen <= detect_clear_n;
+    if (!detect_clear_n) begin
+      late_edges <= '0;
+      grown      <= 1'b0;
+    end else if (late_edges == EDGES_BEFORE) begin
+      grown      <= detect_clear_n;
+    end else begin
+      late_edges <= late_edges + 1'b1;
+    end
   end
 
   // ---------------------------------------------------------------- map
@@ -218,6 +232,7 @@ module qlc_cal #(
     window_next        = window;
     count_clear_next   = count_clear;
     detect_clear_next  = detect_clear;
+    toggle_clear_next  = toggle_clear;
     search_fcode_next  = search_fcode;
     bank_next          = bank;
     bit_index_next     = bit_index;
@@ -332,14 +347,17 @@ module qlc_cal #(
         end
       end
 
-      // The flag is read TEST_END cycles after the kick, which through its
+      // The growth flag is read TEST_END cycles after the kick, which through its
       // synchroniser covers the edges from LATE_START to TEST_END - 1.
       LISTENING: begin
-        if (elapsed == ARM_TIME)
+        if (elapsed == ARM_TIME) begin
           detect_clear_next = 1'b0;
+          toggle_clear_next = 1'b0;
+        end
         if (elapsed == READ_TIME) begin
           state_next        = QUENCHING;
           detect_clear_next = 1'b1;
+          toggle_clear_next = 1'b1;
           setting_next      = '0;
           case (test)
             TEST_ZERO: begin
@@ -394,8 +412,11 @@ module qlc_cal #(
       end
     endcase
 
+    // The divider's toggles are held in reset between the late windows, so
+    // every test counts from a divider that starts at zero.
     if (threshold_phase) begin
       state_next        = QUENCHING;
+      toggle_clear_next = 1'b1;
       search_fcode_next = threshold_bank;
       strong_next       = 1'b0;
       setting_next      = '0;
@@ -420,6 +441,7 @@ module qlc_cal #(
       window_next       = 1'b0;
       count_clear_next  = 1'b1;
       detect_clear_next = 1'b1;
+      toggle_clear_next = 1'b0;
     end
 
     if (state_next != state)
@@ -441,6 +463,7 @@ module qlc_cal #(
       window        <= 1'b0;
       count_clear   <= 1'b1;
       detect_clear  <= 1'b1;
+      toggle_clear  <= 1'b0;
       search_fcode  <= '0;
       bank          <= '0;
       bit_index     <= '0;
@@ -466,6 +489,7 @@ module qlc_cal #(
       window        <= window_next;
       count_clear   <= count_clear_next;
       detect_clear  <= detect_clear_next;
+      toggle_clear  <= toggle_clear_next;
       search_fcode  <= search_fcode_next;
       bank          <= bank_next;
       bit_index     <= bit_index_next;
@@ -495,6 +519,12 @@ module qlc_cal #(
   assign en_ext    = setting[5] & active;
   assign en_fine   = setting[0] & active;
   assign kick      = kick_state & active;
+
+  // CDC: toggle clear, refclk to the divider, asynchronous reset of its toggle stages
+  // It is released with the detector clear, so the first divided edge comes 8 tank
+  // cycles after both. It comes straight from its flop to avoid a glitch, and is not
+  // gated like the enables because it only holds the divider's toggles at zero.
+  assign div_clear = toggle_clear;
 
   assign fcode = in_cal ? search_fcode : use_cal ? fcode_cal : fcode_pin;
   assign qcode = in_cal ? setting[4:1] : use_cal ? qcode_cal : qcode_pin;

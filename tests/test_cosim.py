@@ -95,6 +95,33 @@ def test_deck_ports_follow_the_harness_packing():
     assert expanded == outputs.split()
 
 
+def test_release_is_the_first_fall_after_the_kick():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    clear = [1.8, 0.0, 1.8, 1.8, 1.8, 0.0, 0.0]
+    assert cosim.release(time, clear, 1.5, 0.9) == pytest.approx(5.0)
+    with pytest.raises(cosim.CosimError, match="never fell"):
+        cosim.release(time, clear, 5.5, 0.9)
+
+
+def test_deck_wires_every_bridged_output_to_the_filter_port_of_its_name():
+    deck = cosim.DECK.read_text().replace("\n+", " ")
+    filter_cell = (cosim.ROOT / "cells" / "qlc_filter.spice").read_text().replace("\n+", " ")
+    ports = re.search(r"^\.subckt qlc_filter (.*)$", filter_cell, re.MULTILINE)[1].split()
+    nodes = re.search(r"^xdut\s+(.*)$", deck, re.MULTILINE)[1].split()
+    assert nodes[-1] == "qlc_filter" and len(nodes) == len(ports) + 1
+    wired = dict(zip(ports, nodes))
+    digital, analog = re.search(r"^a_outputs\s+\[([^\]]*)\]\s+\[([^\]]*)\]", deck, re.MULTILINE).groups()
+    assert [f"d_{name}" for name in analog.split()] == digital.split()
+    assert "div_clear" in analog.split()
+    assert all(wired[name] == name for name in analog.split())
+
+
+def test_deck_saves_the_columns_that_the_script_reads():
+    wrdata = re.search(r"^wrdata cosim\.dat (.*)$", cosim.DECK.read_text(), re.MULTILINE)[1].split()
+    assert 2 * len(wrdata) == cosim.COLUMNS
+    assert wrdata[-1] == "v(div_clear)"
+
+
 def test_deck_gets_the_corner_includes_and_a_shorter_stop(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")

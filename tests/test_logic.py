@@ -2,9 +2,12 @@
 # test_logic.py      controller bench and flow report parsing
 # ------------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from qlc import logic
+from qlc.calibrate import rtl_parameter
 from qlc.logic import LogicError
 
 TYPICAL = logic.TABLES / "typical.txt"
@@ -71,13 +74,29 @@ def test_router_report_missing_or_garbled_fails(tmp_path):
 
 def test_chain_on_the_typical_table(tmp_path, monkeypatch, capsys):
     # Bank code 16 counts 1219.0 against 1221, its threshold 26.45 gives
-    # setting 27, and (18 * 27 - 144) >> 6 = 5.
+    # setting 27, and (18 * 27 - 144) >> 6 = 5. The runs with noise edges
+    # count among the failures when they change the codes.
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["chain", str(TYPICAL)]) == 0
     printed = logic.read_figures(capsys.readouterr().out, logic.CHAIN_KEYS + logic.CODE_KEYS)
     assert printed == {"fcode_cal": 16, "qcode_cal": 5, "threshold": 27, "cal_fail": 0,
-                       "cal_cycles": printed["cal_cycles"], "failures": 0}
+                       "cal_cycles": printed["cal_cycles"], "failures": 0, "grow_edges": 4}
+    assert printed["grow_edges"] == rtl_parameter("GROW_EDGES")
     assert 1000 < printed["cal_cycles"] <= 9600
+    log = (tmp_path / "chain_typical.log").read_text()
+    assert "with 1 noise edges" not in log
+    assert re.search(r"^fcode_cal = 16$", log, re.MULTILINE)
+
+
+def test_chain_of_a_table_out_of_range_ends_in_cal_fail(tmp_path, monkeypatch, capsys):
+    # Every setting grows, so the zero test fails with and without noise edges.
+    rows = [line.split() for line in TYPICAL.read_text().splitlines() if line and not line.startswith("#")]
+    table = tmp_path / "growing.txt"
+    table.write_text("".join(f"{code} {frequency} -1.0\n" for code, frequency, _ in rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["chain", str(table)]) == 0
+    printed = logic.read_figures(capsys.readouterr().out, logic.CHAIN_KEYS)
+    assert printed["cal_fail"] == 1 and printed["failures"] == 0
 
 
 def test_chain_on_a_table_missing_a_code_fails(tmp_path, monkeypatch):

@@ -18,7 +18,7 @@ module qlc_cal_cosim #(
   parameter int PRELOAD_TRIAL = -1
 ) (
   input  logic [4:0]  inputs,
-  output logic [15:0] outputs
+  output logic [16:0] outputs
 );
 
   // ---------------------------------------------------------------- unpacking
@@ -34,12 +34,13 @@ module qlc_cal_cosim #(
   logic       en_strong;
   logic       kick;
   logic       en_div;
+  logic       div_clear;
   logic       cal_done;
   logic       cal_fail;
 
   // d_cosim lists the most significant bit first.
   assign {refclk, rst_n, cal, ref_alive, div_clk} = inputs;
-  assign outputs = {fcode, qcode, en_fine, en_ext, en_strong, kick, en_div, cal_done, cal_fail};
+  assign outputs = {fcode, qcode, en_fine, en_ext, en_strong, kick, en_div, div_clear, cal_done, cal_fail};
 
   // ---------------------------------------------------------------- controller
   qlc_cal #(
@@ -63,6 +64,7 @@ module qlc_cal_cosim #(
     .en_ext    (en_ext),
     .en_fine   (en_fine),
     .en_div    (en_div),
+    .div_clear (div_clear),
     .kick      (kick)
   );
 
@@ -81,6 +83,7 @@ module qlc_cal_cosim #(
       force controller.search_fcode = 5'(PRELOAD_FCODE);
       force controller.strong_on    = 1'b0;
       force controller.setting      = '0;
+      force controller.toggle_clear = 1'b1;
       #1;
       release controller.state;
       release controller.elapsed;
@@ -89,6 +92,7 @@ module qlc_cal_cosim #(
       release controller.search_fcode;
       release controller.strong_on;
       release controller.setting;
+      release controller.toggle_clear;
       $display("cosim: %0t ps preload fcode %0d trial %0d", $time, PRELOAD_FCODE, PRELOAD_TRIAL);
     end
   end

@@ -36,6 +36,7 @@ module qlc_cal_tb;
   logic       en_ext;
   logic       en_fine;
   logic       en_div;
+  logic       div_clear;
   logic       kick;
 
   ref_mode_t ref_mode    = REF_RUNNING;
@@ -67,11 +68,13 @@ module qlc_cal_tb;
     .en_ext    (en_ext),
     .en_fine   (en_fine),
     .en_div    (en_div),
+    .div_clear (div_clear),
     .kick      (kick)
   );
 
   qlc_tank_model tank (
     .en_div    (en_div),
+    .div_clear (div_clear),
     .en_strong (en_strong),
     .en_ext    (en_ext),
     .en_fine   (en_fine),
@@ -139,9 +142,9 @@ module qlc_cal_tb;
 
   // Icarus 13 reports $isunknown of a concatenation as true on known bits, so a reduction is used.
   task automatic check_outputs_known(input string when);
-    if ((^{fcode, qcode, cal_done, cal_fail, en_strong, en_ext, en_fine, en_div, kick}) === 1'bx)
-      fault($sformatf("%s: an output is X or Z (%b %b %b %b %b%b%b%b%b)", when, fcode, qcode, cal_done, cal_fail,
-                      en_strong, en_ext, en_fine, en_div, kick));
+    if ((^{fcode, qcode, cal_done, cal_fail, en_strong, en_ext, en_fine, en_div, div_clear, kick}) === 1'bx)
+      fault($sformatf("%s: an output is X or Z (%b %b %b %b %b%b%b%b%b%b)", when, fcode, qcode, cal_done, cal_fail,
+                      en_strong, en_ext, en_fine, en_div, div_clear, kick));
   endtask
 
   task automatic check_quiet(input string when, input bit done, input bit failed);
@@ -178,6 +181,34 @@ module qlc_cal_tb;
   always @(posedge refclk)
     if (checking && dut.state == dut.READING && $realtime - count_changed < REF_PERIOD_NS)
       fault($sformatf("the count was read %0.1f ns after it changed", $realtime - count_changed));
+
+  // ---------------------------------------------------------------- toggle clear
+  // div_clear is high through the threshold tests but for each late window, and
+  // low in IDLE and through every count. Being a reset, it may change only on a
+  // reference edge or in reset.
+  realtime last_rise = 0.0;
+
+  always @(posedge refclk)
+    last_rise = $realtime;
+
+  always @(div_clear)
+    if (checking && dut.reset_n === 1'b1 && $realtime != last_rise)
+      fault("div_clear changed off a reference edge");
+
+  always @(posedge refclk) begin
+    bit clear_expected;
+    #1.0;
+    if (checking && dut.reset_n === 1'b1) begin
+      case (dut.state)
+        dut.QUENCHING, dut.TAIL_SETTLING, dut.MAPPING: clear_expected = 1'b1;
+        dut.LISTENING:                                 clear_expected = dut.elapsed < dut.LATE_START;
+        default:                                       clear_expected = 1'b0;
+      endcase
+      if (div_clear !== clear_expected)
+        fault($sformatf("div_clear %b in %s at cycle %0d, %b expected", div_clear, dut.state.name(), dut.elapsed,
+                        clear_expected));
+    end
+  end
 
   // ---------------------------------------------------------------- expected codes
   bit  table_ok;
@@ -291,6 +322,7 @@ module qlc_cal_tb;
     tank.dead          = 1'b0;
     tank.always_grow   = 1'b0;
     tank.quiet_from    = 32;
+    tank.noise_edges   = 0;
     repeat (6) @(posedge refclk);
   endtask
 
@@ -514,6 +546,41 @@ module qlc_cal_tb;
     expect_failure(path, "tank growing at every setting");
     tank.quiet_from = 20;
     expect_failure(path, "empty window from bank code 20");
+    // The bursts land in the late window, so the zero test reads growth.
+    tank.noise_edges = dut.GROW_EDGES;
+    expect_failure(path, $sformatf("%0d noise edges after every quiet release", dut.GROW_EDGES));
+  endtask
+
+  // ---------------------------------------------------------------- noise edges
+  // Fewer than GROW_EDGES edges from noise after every release of a quiet
+  // divider, the zero test included, leave the codes of the clean run.
+  task automatic noise_ignored(input string path, input int edges, input bit done_clean, input int fcode_clean,
+                               input int qcode_clean);
+    bit done;
+    int found_fcode;
+    int found_qcode;
+    int found_threshold;
+    int cycles;
+    int bursts;
+
+    new_case($sformatf("%s with %0d noise edges", path, edges));
+    bursts           = tank.noise_bursts;
+    tank.noise_edges = edges;
+    calibrate_table(done, found_fcode, found_qcode, found_threshold, cycles);
+    if (done != done_clean || found_fcode != fcode_clean || found_qcode != qcode_clean)
+      fault($sformatf("codes %0d/%0d with cal_done %b, %0d/%0d with cal_done %b without noise", found_fcode,
+                      found_qcode, done, fcode_clean, qcode_clean, done_clean));
+    // A calibration that ends in cal_done has its zero test quiet.
+    if (done_clean && tank.noise_bursts == bursts)
+      fault("no noise burst was made");
+    finish_case();
+  endtask
+
+  // A lone edge, and the most edges that must still read as quiet.
+  task automatic noise_cases(input string path, input bit done_clean, input int fcode_clean, input int qcode_clean);
+    noise_ignored(path, 1, done_clean, fcode_clean, qcode_clean);
+    if (dut.GROW_EDGES > 2)
+      noise_ignored(path, dut.GROW_EDGES - 1, done_clean, fcode_clean, qcode_clean);
   endtask
 
   // ---------------------------------------------------------------- code selection
@@ -599,6 +666,7 @@ module qlc_cal_tb;
     int found_qcode;
     int found_threshold;
     int cycles;
+    bit failed;
 
     rst_n     = 1'b0;
     cal       = 1'b0;
@@ -617,12 +685,16 @@ module qlc_cal_tb;
         $fatal(1, "table %s could not be read", table_path);
       new_case(table_path);
       calibrate_table(done, found_fcode, found_qcode, found_threshold, cycles);
+      failed = cal_fail;
+      finish_case();
+      noise_cases(table_path, done, found_fcode, found_qcode);
       if (done) begin
         $display("fcode_cal = %0d", found_fcode);
         $display("qcode_cal = %0d", found_qcode);
         $display("threshold = %0d", found_threshold);
       end
-      $display("cal_fail = %0d", cal_fail);
+      $display("grow_edges = %0d", dut.GROW_EDGES);
+      $display("cal_fail = %0d", failed);
       $display("cal_cycles = %0d", cal_cycles);
       $display("failures = %0d", failures);
       $finish;
@@ -645,6 +717,7 @@ module qlc_cal_tb;
         reference_qcode = found_qcode;
       end
       finish_case();
+      noise_cases(tables[i], done, found_fcode, found_qcode);
     end
 
     faulty_tanks(tables[0]);

@@ -6,9 +6,11 @@
 
 module qlc_tank_model #(
   parameter real DECAY_NS   = 60.0,
-  parameter real SETTING_NS = 3.0
+  parameter real SETTING_NS = 3.0,
+  parameter real NOISE_NS   = 20.0
 ) (
   input  logic       en_div,
+  input  logic       div_clear,
   input  logic       en_strong,
   input  logic       en_ext,
   input  logic       en_fine,
@@ -23,19 +25,23 @@ module qlc_tank_model #(
   real threshold [0:31];
 
   // ---------------------------------------------------------------- failure switches
-  bit dead        = 1'b0;   // no oscillation at all
-  bit always_grow = 1'b0;   // grows at every setting, 0 included
-  int quiet_from  = 32;     // no oscillation at this bank code and above
-  bit stopped     = 1'b0;   // divider output frozen at its level
+  bit dead         = 1'b0;   // no oscillation at all
+  bit always_grow  = 1'b0;   // grows at every setting, 0 included
+  int quiet_from   = 32;     // no oscillation at this bank code and above
+  bit stopped      = 1'b0;   // divider output frozen at its level
+  int noise_edges  = 0;      // edges from noise after each release of a quiet divider
+  int noise_bursts = 0;      // bursts made so far
 
   // ---------------------------------------------------------------- delayed settings
   logic       div_on;
+  logic       cleared;
   logic       strong_drive;
   logic       kicked;
   logic [4:0] bank;
   logic [5:0] setting;
 
   assign #(SETTING_NS) div_on  = en_div;
+  assign #(SETTING_NS) cleared = div_clear;
   assign #(SETTING_NS) strong_drive  = en_strong;
   assign #(SETTING_NS) kicked  = kick;
   assign #(SETTING_NS) bank    = fcode;
@@ -129,19 +135,46 @@ module qlc_tank_model #(
     -> wake;
   end
 
-  always @(div_on or stopped or dead or quiet_from)
+  always @(div_on or cleared or stopped or dead or quiet_from)
     -> wake;
 
   // ---------------------------------------------------------------- divider
+  // The toggles restart from zero at each release of the clear, so the first
+  // rising edge comes 8 tank cycles after it.
   initial begin
     div_clk = 1'b0;
     forever begin
-      if (running()) begin
-        #(8.0e9 / f_osc[bank]);
-        if (running())
+      if (cleared === 1'b1 && !stopped) begin
+        div_clk = 1'b0;
+        @(wake);
+      end else if (running()) begin
+        fork
+          #(8.0e9 / f_osc[bank]);
+          @(posedge cleared);
+        join_any
+        disable fork;
+        if (running() && cleared !== 1'b1)
           div_clk = ~div_clk;
       end else begin
         @(wake);
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- noise
+  // A quiet tank gives noise_edges rising edges NOISE_NS after the release, as a
+  // noise burst through the limiter would, and none while the clear is high.
+  always @(negedge cleared) begin
+    if (noise_edges > 0 && div_on && !stopped && !running()) begin
+      noise_bursts++;
+      #(NOISE_NS);
+      repeat (noise_edges) begin
+        if (cleared !== 1'b0 || running())
+          break;
+        div_clk = 1'b1;
+        #(8.0e9 / f_osc[bank]);
+        div_clk = 1'b0;
+        #(8.0e9 / f_osc[bank]);
       end
     end
   end
