@@ -11,7 +11,7 @@ SIGNOFF := signoff
 PYTHON_EXE ?= python3
 JOBS    := 4
 
-.PHONY: all sim check test signoff pending trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
+.PHONY: all sim check test signoff pending cpu-table trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
         model datasheet rtl flow calibration cal-temperature cosim
 
 all: check
@@ -23,18 +23,23 @@ sim: layout
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 # ---------------------------------------------------------------- checks
-# Every configuration in signoff/ is run whole, and make fails if any run fails.
+# Every configuration in signoff/ is run whole and at once, and make fails if
+# any run fails. The wall and CPU time of each go into build/ci/times.txt.
 check: test layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(PYTHON) -m qlc.runs all $(CONFIGS)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# CPU minutes by bench and configuration of the last make check, into doc/tables.
+cpu-table:
+	$(PYTHON) -m qlc.runs cpu-table $(CONFIGS)
 
 # ---------------------------------------------------------------- design
 trim:

@@ -116,13 +116,14 @@ set on_current_ma = "$&on_current_ma"
 set quiet_latch_toggles = "$&quiet_latch_toggles"
 
 * ---------------------------------------------------------------- tank tone
-* At each frequency the tank is held at 10 mV for at least four output periods
+* At each frequency the tank is held at 50 mV, the least that the strong
+* setting must give, for at least four output periods
 * and then decays. The held periods must each span 16 input cycles, counted at
 * the buffered outputs. The sensitivity is the tank level at the start of the
 * first period, after the hold, that does not.
 if $quiet_only < 0.5
   alterparam enable_from = 1
-  alterparam amp = 10m
+  alterparam amp = 50m
   let decay = 0.25
   set decay = "$&decay"
   alterparam decay = $&decay
@@ -175,7 +176,7 @@ if $quiet_only < 0.5
           else
             if failed < 0.5
               if exact > 0.5
-                let lowest = 10m * exp(-max(edge - hold, 0) / tau)
+                let lowest = 50m * exp(-max(edge - hold, 0) / tau)
               else
                 let failed = 1
               end
@@ -200,7 +201,7 @@ if $quiet_only < 0.5
       let ok = (held_good ge 4) * (held_bad eq 0) * (input_cycles eq 16 * held_good)
 * a failed hold reads as 1 V
       if lowest < 0
-        let lowest = 10m
+        let lowest = 50m
       end
       if ok < 0.5
         let lowest = 1

@@ -64,6 +64,8 @@ meas tran fall_high max tank from=$&t_fall to=$&fall_end
 meas tran fall_low min tank from=$&t_fall to=$&fall_end
 let kick_rise_mv = 1000 * max(rise_high - rise_base, rise_base - rise_low)
 let kick_fall_mv = 1000 * max(fall_high - fall_base, fall_base - fall_low)
+let kick_least_mv = min(kick_rise_mv, kick_fall_mv)
+set kick_least_mv = "$&kick_least_mv"
 echo "kick_rise_mv = $&kick_rise_mv"
 echo "kick_fall_mv = $&kick_fall_mv"
 
@@ -106,6 +108,30 @@ let kick_loss_us = 1e6 * max(loss_low, loss_high)
 
 echo "kick_cap_ff = $&kick_cap_ff"
 echo "kick_loss_us = $&kick_loss_us"
+
+* ---------------------------------------------------------------- decision amplitude
+* With the divider on, the steady tank amplitude at which the latch clock
+* reaches its offset: the offset at the operating point over the gain from
+* the tank to the latch clock at the tank's resonance.
+alterparam div_run = 1
+reset
+op
+let clock_offset = abs(v(xdut.xdivider.ckp) - v(xdut.xdivider.ckn))
+set clock_offset = "$&clock_offset"
+alter @v_src_p[acmag] = 0.5
+alter @v_src_n[acmag] = 0.5
+alter @v_src_n[acphase] = 180
+ac lin 801 2.1g 2.9g
+let tank_ac = abs(v(xdut.tankp) - v(xdut.tankn))
+let clock_ac = abs(v(xdut.xdivider.ckp) - v(xdut.xdivider.ckn))
+let peak = vecmax(tank_ac)
+let at_peak = tank_ac ge peak
+let gain = mean(clock_ac * at_peak) / mean(tank_ac * at_peak)
+let decision_mv = 1000 * $clock_offset / gain
+let kick_margin = $kick_least_mv / decision_mv
+echo "clock_offset_v = $clock_offset"
+echo "decision_mv = $&decision_mv"
+echo "kick_margin = $&kick_margin"
 .endc
 
 .end

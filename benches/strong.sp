@@ -22,7 +22,7 @@ foreach bank 0 31
     alterparam fcode_run = $bank
     alterparam qcode_run = 15
     reset
-    tran 2p 41n 0 2p
+    tran 4p 41n 0 4p
     let tank = v(xdut.tankp) - v(xdut.tankn)
 
 * swing in two late windows, and the period from the last rising crossings

@@ -3,13 +3,13 @@
 * ------------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- limiter stage
-* Gain 2.1 to 2.8 a stage at 2.9 GHz. The 0.4 V load drop is what ss at
+* Gain 2.6 to 3.7 a stage at 2.442 GHz. The 0.5 V load drop is what ss at
 * 1.62 V leaves above the tail of the next stage.
 .subckt qlc_div_stage ip in op on tbias vdd vss
 xm_p      on    ip     tail  vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15  nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16  ; 25 uA/um, the most gain per fF
 xm_n      op    in     tail  vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15  nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
-xr_p      vdd   op     vss        sky130_fd_pr__res_high_po  w=1.41  l=7.46                                              ; 2 kohm, 0.4 V at 0.2 mA
-xr_n      vdd   on     vss        sky130_fd_pr__res_high_po  w=1.41  l=7.46
+xr_p      vdd   op     vss        sky130_fd_pr__res_high_po  w=1.41  l=9.5                                               ; 2.5 kohm, 0.5 V at 0.2 mA
+xr_n      vdd   on     vss        sky130_fd_pr__res_high_po  w=1.41  l=9.5
 xm_t      tail  tbias  vss   vss  sky130_fd_pr__nfet_01v8    w=32    l=0.5   nf=8  ad=4.64  as=5.8   pd=34.32  ps=42.9   ; 0.4 mA, four bias units
 c_wire_p  op    vss               2f                                                                                     ; estimated wire load
 c_wire_n  on    vss               2f                                                                                     ; estimated wire load
@@ -117,26 +117,26 @@ c_plate_p    g1p  vss       2f                                           ; botto
 c_plate_n    g1n  vss       2f                                           ; bottom plate
 
 * offset loop
-* The first five stages are closed from DC to 200 kHz through the bias of
-* their gates, so their offset (about 4 mV a pair) cannot saturate the chain.
-xr_loop_p  o5n  fa  vss  sky130_fd_pr__res_high_po   w=0.35   l=199.74  ; 200 kohm
-xr_loop_n  o5p  fb  vss  sky130_fd_pr__res_high_po   w=0.35   l=199.74
+* The three stages are closed from DC to 200 kHz through the bias of their
+* gates, so their offset (about 4 mV a pair) cannot saturate the last one.
+xr_loop_p  o3n  fa  vss  sky130_fd_pr__res_high_po   w=0.35   l=199.74  ; 200 kohm
+xr_loop_n  o3p  fb  vss  sky130_fd_pr__res_high_po   w=0.35   l=199.74
 xc_loop    fa   fb       sky130_fd_pr__cap_mim_m3_1  w=31.47  l=31.47   ; 2 pF
 
 * limiter
+* Three stages put the latch's clock offset at 10 to 28 mV on the tank, at
+* least 6.8 times the tank's and the chain's own rms noise at the clock. A
+* longer chain lets the latch toggle on noise alone.
 x_l1  g1p  g1n  o1p  o1n  tbias  vdd  vss  qlc_div_stage
 x_l2  o1p  o1n  o2p  o2n  tbias  vdd  vss  qlc_div_stage
 x_l3  o2p  o2n  o3p  o3n  tbias  vdd  vss  qlc_div_stage
-x_l4  o3p  o3n  o4p  o4n  tbias  vdd  vss  qlc_div_stage
-x_l5  o4p  o4n  o5p  o5n  tbias  vdd  vss  qlc_div_stage
-x_l6  o5p  o5n  o6p  o6n  tbias  vdd  vss  qlc_div_stage
-x_l7  o6p  o6n  o7p  o7n  tbias  vdd  vss  qlc_div_stage
 
 * clock coupling
-xc_ck_p       o7p    ckp       sky130_fd_pr__cap_mim_m3_1  w=8.51  l=8.51  ; 150 fF
-xc_ck_n       o7n    ckn       sky130_fd_pr__cap_mim_m3_1  w=8.51  l=8.51
-xr_ck_p       ck_hi  ckp  vss  sky130_fd_pr__res_high_po   w=0.35  l=19.1  ; 20 kohm, 50 MHz corner
-xr_ck_n       ck_lo  ckn  vss  sky130_fd_pr__res_high_po   w=0.35  l=19.1
+* The 250 MHz corner keeps the limiter's low-frequency noise off the clock.
+xc_ck_p       o3p    ckp       sky130_fd_pr__cap_mim_m3_1  w=8.51  l=8.51  ; 150 fF
+xc_ck_n       o3n    ckn       sky130_fd_pr__cap_mim_m3_1  w=8.51  l=8.51
+xr_ck_p       ck_hi  ckp  vss  sky130_fd_pr__res_high_po   w=0.35  l=4     ; 4.4 kohm
+xr_ck_n       ck_lo  ckn  vss  sky130_fd_pr__res_high_po   w=0.35  l=4
 c_plate_ck_p  ckp    vss       3f                                          ; bottom plate
 c_plate_ck_n  ckn    vss       3f                                          ; bottom plate
 

@@ -15,6 +15,7 @@ import numpy as np
 
 from qlc import logic, ringdown
 from qlc.qextract import ExtractionError, extract, read_wrdata
+from qlc.runs import record_cpu
 from qlc.trim import BANK_MAX, F_TARGET, Q_TARGET, ROOT, TAIL_MAX, Spice, TrimError, config_corners, deck, recorded, signoff_sim
 from qlc.wrdata import DataError, read_table
 
@@ -29,7 +30,13 @@ STRONG_SPAN  = (25e-9, 45e-9)
 OFFSET_MATCH = 0.05          # % between the recorded and the repeated strong-oscillation offset
 NEAR_BANDS   = ((0.90, 1.06), (0.975, 1.005))
 WORKERS      = 3             # ngspice processes a corner runs at once for its transients
-DETECTION_BELOW = 4          # first detection setting below the AC threshold, half units
+DETECTION_BELOW = 1          # first detection setting below the AC threshold, half units
+STRONG_STEP  = "4p"
+DETECT_STEP  = "8p"          # checked against 4 ps, design notes
+NOISE_HOLD   = 40e-12        # sample time of the seeded noise sources
+NOISE_SEED   = 11            # the detection's own seed, the same in the record and its repeat
+SEEDS        = (11, 12, 13, 14, 15)
+NOISE_BAND   = (2.2e9, 2.7e9)
 ABOVE_RANGE  = SETTING_MAX + 1.0    # threshold of a bank code whose tank never grows
 
 
@@ -203,7 +210,7 @@ def batch(folder, name, text):
         raise CalibrationError(f"{name}: ngspice failed, see {name}.log")
 
 
-def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=False):
+def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=False, extra=""):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     pins = "\n".join(f".param {key} = {value}" for key, value in setting.pins().items())
     kick_line = f".param kick_at = {KICK_AT}" if kick else ""
@@ -211,7 +218,7 @@ def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=
             f".include {header}\n.include {netlist}\n"
             f".param fcode_rec = {fcode}\n.param qcode_rec = 0\n.param qcode_high_rec = 0\n"
             f".include {ROOT / 'benches' / 'fixture.spice'}\n{pins}\n{kick_line}\n"
-            f".param div_run = {int(divider)}\n"
+            f".param div_run = {int(divider)}\n{extra}"
             "v_src_p  src_p  0  0\nv_src_n  src_n  0  0\n"
             ".options method=trap\n"
             ".control\noption num_threads=1\n"
@@ -229,16 +236,75 @@ def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=
 
 def strong_offset(folder, fcode, f_ac):
     """Strong oscillation on transistors against the AC resonance at the same setting, in %."""
-    time, tank, _ = transient_deck(folder, f"strong_f{fcode}", fcode, strong_setting(), STRONG_SPAN[1], "2p")
+    time, tank, _ = transient_deck(folder, f"strong_f{fcode}", fcode, strong_setting(), STRONG_SPAN[1], STRONG_STEP)
     return 100.0 * (oscillation_frequency(time, tank, STRONG_SPAN) / f_ac - 1.0)
 
 
-def grows(folder, fcode, half_units, vdd):
-    """The controller's test on transistors: divider edges late in the window after a kick."""
+# ---------------------------------------------------------------- noise of the detection
+
+def tank_noise_density(folder, fcode, setting):
+    """Noise current across the tank in calibration mode, A/rtHz, from .noise.
+
+    A probe current across the tank is the noise run's input, so the
+    input-referred density is the one current that stands for every noise
+    source of the filter at the tank. It is read where the tank's own noise
+    peaks.
+    """
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    name = f"tank_noise_f{fcode}_s{setting.half_units}"
+    pins = "\n".join(f".param {key} = {value}" for key, value in setting.pins().items())
+    text = (f"* {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
+            f".include {header}\n.include {netlist}\n"
+            f".param fcode_rec = {fcode}\n.param qcode_rec = 0\n.param qcode_high_rec = 0\n"
+            f".include {ROOT / 'benches' / 'fixture.spice'}\n{pins}\n"
+            ".param div_run = 1\n.param cal_run = 1\n"
+            "v_src_p  src_p  0  0\nv_src_n  src_n  0  0\n"
+            "i_probe  xdut.tankp  xdut.tankn  dc 0  ac 1\n"
+            ".control\noption num_threads=1\n"
+            f"noise v(xdut.tankp, xdut.tankn) i_probe lin 501 {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}\n"
+            "setplot noise1\n"
+            f"wrdata {name}.dat onoise_spectrum inoise_spectrum\n.endc\n.end\n")
+    batch(folder, name, text)
+    try:
+        table = read_table(folder / f"{name}.dat", 4)
+    except DataError as error:
+        raise CalibrationError(str(error)) from None
+    return peak_density(table[:, 0], table[:, 1], table[:, 3])
+
+
+def peak_density(frequency, output, equivalent):
+    """The equivalent input density where the output density peaks, the mean over the
+    points within 0.2% of the peak's frequency."""
+    frequency, output, equivalent = (np.asarray(values, float) for values in (frequency, output, equivalent))
+    peak = int(np.argmax(output))
+    if peak in (0, output.size - 1):
+        raise CalibrationError("the tank's noise peaks at an end of the noise sweep")
+    near = np.abs(frequency / frequency[peak] - 1.0) <= 0.002
+    return float(np.mean(equivalent[near]))
+
+
+def hold_sigma(density, hold=NOISE_HOLD):
+    """Standard deviation of a sampled source held for hold seconds whose one-sided
+    density at low frequency is density (per rtHz)."""
+    return density / np.sqrt(2.0 * hold)
+
+
+def growth_edges(folder, fcode, half_units, vdd, seed=NOISE_SEED):
+    """The controller's test on transistors with the tank's noise: a kick, the toggle
+    stages released as the late window opens, and the divided edges counted in it."""
     start, end = late_window()
-    time, _, clock = transient_deck(folder, f"detect_f{fcode}_s{half_units}", fcode, Setting(half_units),
-                                    f"{KICK_AT + end:.4g}", "4p", divider=True)
-    return rising_edges(time, clock, (KICK_AT + start, KICK_AT + end), vdd / 2) > 0
+    setting = Setting(half_units)
+    sigma = hold_sigma(tank_noise_density(folder, fcode, setting))
+    noise = (f".options seed={seed}\n"
+             f".param clear_run = 1  clear_until = {KICK_AT + start:.6g}\n"
+             f"i_tank_noise  xdut.tankp  xdut.tankn  dc 0  trrandom(2 {NOISE_HOLD:.6g} 0 {sigma:.6g} 0)\n")
+    time, _, clock = transient_deck(folder, f"detect_f{fcode}_s{half_units}_seed{seed}", fcode, setting,
+                                    f"{KICK_AT + end:.4g}", DETECT_STEP, divider=True, extra=noise)
+    return rising_edges(time, clock, (KICK_AT + start, KICK_AT + end), vdd / 2)
+
+
+def grows(folder, fcode, half_units, vdd, seed=NOISE_SEED):
+    return growth_edges(folder, fcode, half_units, vdd, seed) >= rtl_parameter("GROW_EDGES")
 
 
 # ---------------------------------------------------------------- controller
@@ -372,13 +438,14 @@ def confirm():
         tank.close()
     with ThreadPoolExecutor(3) as pool:
         offset = pool.submit(strong_offset, folder, final, f_ac)
-        at_detected = pool.submit(grows, folder, final, record["detected"], vdd)
-        below = pool.submit(grows, folder, final, record["detected"] - 1, vdd)
+        at_detected = pool.submit(growth_edges, folder, final, record["detected"], vdd)
+        below = pool.submit(growth_edges, folder, final, record["detected"] - 1, vdd)
         offset, at_detected, below = offset.result(), at_detected.result(), below.result()
+    needed = rtl_parameter("GROW_EDGES")
     print(f"confirm_offset_pct = {offset:.4g}")
-    print(f"confirm_grows_at = {int(at_detected)}")
-    print(f"confirm_grows_below = {int(below)}")
-    print(f"confirm_match = {int(abs(offset - record['offset_pct']) <= OFFSET_MATCH and at_detected and not below)}")
+    print(f"confirm_edges_at = {at_detected}")
+    print(f"confirm_edges_below = {below}")
+    print(f"confirm_match = {int(abs(offset - record['offset_pct']) <= OFFSET_MATCH and at_detected >= needed and below < needed)}")
     return 0
 
 
@@ -387,19 +454,18 @@ def boundary(tests):
     return min((s for s, grew in tests.items() if grew and tests.get(s - 1) is False), default=None)
 
 
-def detection(folder, fcode, ac, vdd, workers=WORKERS, batches=4):
+def detection(folder, fcode, ac, vdd, workers=WORKERS, batches=4, seed=NOISE_SEED):
     """The detected threshold at one bank code, from settings run in parallel batches.
 
-    The divider reads a decaying tank as growing until it falls below its
-    sensitivity, so the detected threshold lies a little below the AC one, and
-    the first batch starts there.
+    A kick of at least 1.5 decision amplitudes puts the detected threshold
+    within about half a unit of the AC one, so the first batch straddles it.
     """
     tests = {}
     start = int(np.floor(ac)) - DETECTION_BELOW
     batch = [s for s in range(start, start + workers) if 0 < s <= SETTING_MAX]
     for _ in range(batches):
         with ThreadPoolExecutor(workers) as pool:
-            tests.update(zip(batch, pool.map(lambda s: grows(folder, fcode, s, vdd), batch)))
+            tests.update(zip(batch, pool.map(lambda s: grows(folder, fcode, s, vdd, seed), batch)))
         found = boundary(tests)
         if found is not None:
             return found, tests
@@ -453,6 +519,19 @@ def transients():
                "tail_q": ",".join(f"{q:.4g}" for q in tail_q)}
     print(f"record: {record_line(corner, figures)}")
     print(f"detected = {detected}")
+    return 0
+
+
+def seeds():
+    """The detection repeated with other seeds of the tank's noise, at the recorded final bank code."""
+    folder, corner, vdd = corner_context()
+    record = recorded_corner(corner)
+    found = {}
+    for seed in SEEDS:
+        detected, tests = detection(folder, record["fcode"], record["ac"], vdd, seed=seed)
+        found[seed] = detected
+        print(f"detected_seed{seed} = {detected}", flush=True)
+    print(f"detected_spread = {max(found.values()) - min(found.values())}")
     return 0
 
 
@@ -562,10 +641,11 @@ def resume(folder):
 
     start, end = late_window()
     tests = {}
-    for path in sorted(folder.glob(f"detect_f{final}_s*.dat")):
-        setting = int(re.search(r"_s(\d+)\.dat$", path.name)[1])
+    for path in sorted(folder.glob(f"detect_f{final}_s*_seed{NOISE_SEED}.dat")):
+        setting = int(re.search(r"_s(\d+)_seed", path.name)[1])
         table = read_table(path, 4)
-        tests[setting] = rising_edges(table[:, 0], table[:, 3], (KICK_AT + start, KICK_AT + end), vdd / 2) > 0
+        edges = rising_edges(table[:, 0], table[:, 3], (KICK_AT + start, KICK_AT + end), vdd / 2)
+        tests[setting] = edges >= rtl_parameter("GROW_EDGES")
     # One setting at a time from the edge of what was run, since the boundary is near.
     while boundary(tests) is None:
         setting = min(tests) - 1 if all(tests.values()) else max(tests) + 1
@@ -625,7 +705,7 @@ def fit(path=RECORD):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.calibrate")
-    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "record", "fit", "resume"])
+    parser.add_argument("action", nargs="?", default="chain", choices=["chain", "confirm", "transients", "seeds", "record", "fit", "resume"])
     parser.add_argument("--config", action="append")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--corner", action="append", help="record these corners alone")
@@ -643,10 +723,11 @@ def main(argv):
         for folder in args.folder:
             resume(folder)
         return 0
-    return {"chain": chain, "confirm": confirm, "transients": transients}[args.action]()
+    return {"chain": chain, "confirm": confirm, "transients": transients, "seeds": seeds}[args.action]()
 
 
 if __name__ == "__main__":
+    record_cpu()
     try:
         sys.exit(main(sys.argv[1:]))
     except (CalibrationError, TrimError, ExtractionError, ringdown.RingError, DataError, KeyError, OSError) as error:

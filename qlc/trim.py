@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from qlc.qextract import ExtractionError, extract, read_wrdata
+from qlc.runs import record_cpu
 
 ROOT      = Path(__file__).resolve().parent.parent
 CODES     = ROOT / "trim" / "codes.spice"
@@ -326,6 +327,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    record_cpu()
     try:
         sys.exit(main(sys.argv[1:]))
     except (TrimError, ExtractionError, KeyError) as error:
