@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 JOBS    := 4
 
 .PHONY: all sim check test signoff pending cpu-table trim sizing plots layout records bank-sweep mismatch iip3-levels crossings \
-        model datasheet rtl flow calibration cal-temperature cosim
+        model datasheet rtl flow calibration cal-temperature cosim detect-seeds
 
 all: check
 
@@ -65,6 +65,11 @@ flow:
 # corner and crossing, into trim/calibration.txt.
 calibration: layout
 	$(PYTHON) -m qlc.calibrate record --jobs $(JOBS)
+
+# The detection with the tank's noise over five seeds at tt and ss_cold_hv,
+# into doc/tables/detect_seeds.rst.
+detect-seeds: layout
+	$(PYTHON) -m qlc.records detect-seeds --jobs $(JOBS)
 
 # Codes calibrated at 27 C, held at -40 C and 85 C, and calibrated again there.
 cal-temperature: layout

@@ -35,9 +35,10 @@ c_wire_n  qn    vss               2f                                            
 
 * ---------------------------------------------------------------- static toggle
 * Master-slave flip-flop with its output fed back, so q toggles on each
-* rising clk. rst holds q low. It is static, so it keeps its state with the
-* clock stopped at any level.
-.subckt qlc_div_toggle clk q qd rst vdd vss
+* rising clk. rst holds q low and the master's output high, so q stays low
+* when rst is released at either clock level. It is static, so it keeps its
+* state with the clock stopped at any level.
+.subckt qlc_div_toggle clk q qd rst run vdd vss
 * clock inverse
 xm_ckb_n  clkb  clk   vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15    ad=0.1885  as=0.1885  pd=1.88  ps=1.88
 xm_ckb_p  clkb  clk   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18
@@ -45,10 +46,10 @@ xm_ckb_p  clkb  clk   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15    ad=0.
 * master, open while clk is low
 xm_ta_n   qd    clkb  m    vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15    ad=0.1885  as=0.1885  pd=1.88  ps=1.88
 xm_ta_p   qd    clk   m    vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18
-xm_na_n1  mb    m     vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15    ad=0.1885  as=0.1885  pd=1.88  ps=1.88
-xm_na_n2  mb    rst   vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15    ad=0.1885  as=0.1885  pd=1.88  ps=1.88
-xm_na_p1  na    rst   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.6   l=0.15    ad=0.754   as=0.754   pd=5.78  ps=5.78  ; two in series
-xm_na_p2  mb    m     na   vdd  sky130_fd_pr__pfet_01v8  w=2.6   l=0.15    ad=0.754   as=0.754   pd=5.78  ps=5.78
+xm_na_n1  mb    m     na   vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18  ; two in series
+xm_na_n2  na    run   vss  vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18
+xm_na_p1  mb    run   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18
+xm_na_p2  mb    m     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15    ad=0.377   as=0.377   pd=3.18  ps=3.18
 xm_fa_n   mf    mb    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; weak keeper
 xm_fa_p   mf    mb    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 xm_tb_n   mf    clk   m    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
@@ -83,6 +84,8 @@ xm_rs_n1  toggle_rst  enable  rs_mid  vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.
 xm_rs_n2  rs_mid    clear_b   vss     vss  sky130_fd_pr__nfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
 xm_rs_p1  toggle_rst  enable  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
 xm_rs_p2  toggle_rst  clear_b vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+xm_rn_n   toggle_run  toggle_rst  vss  vss  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
+xm_rn_p   toggle_run  toggle_rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
 
 * bias
 * One unit is taken from nbias (70 fF of gate) and scaled up locally. With
@@ -162,9 +165,9 @@ xm_cv_i_n  ck1  cvx     vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15       
 xm_cv_i_p  ck1  cvx     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15        ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * static stages
-x_t1  ck1  q1  qd1  toggle_rst  vdd  vss  qlc_div_toggle
-x_t2  q1   q2  qd2  toggle_rst  vdd  vss  qlc_div_toggle
-x_t3  q2   q3  qd3  toggle_rst  vdd  vss  qlc_div_toggle
+x_t1  ck1  q1  qd1  toggle_rst  toggle_run  vdd  vss  qlc_div_toggle
+x_t2  q1   q2  qd2  toggle_rst  toggle_run  vdd  vss  qlc_div_toggle
+x_t3  q2   q3  qd3  toggle_rst  toggle_run  vdd  vss  qlc_div_toggle
 
 * output, low in filter mode
 xm_o_n1  div_clk  qd3       vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 20 fF in 0.1 ns

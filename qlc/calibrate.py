@@ -33,7 +33,7 @@ WORKERS      = 3             # ngspice processes a corner runs at once for its t
 DETECTION_BELOW = 1          # first detection setting below the AC threshold, half units
 STRONG_STEP  = "4p"
 DETECT_STEP  = "8p"          # checked against 4 ps, design notes
-NOISE_HOLD   = 40e-12        # sample time of the seeded noise sources
+NOISE_HOLD   = 80e-12        # sample time of the seeded noise sources
 NOISE_SEED   = 11            # the detection's own seed, the same in the record and its repeat
 SEEDS        = (11, 12, 13, 14, 15)
 NOISE_BAND   = (2.2e9, 2.7e9)
@@ -210,7 +210,7 @@ def batch(folder, name, text):
         raise CalibrationError(f"{name}: ngspice failed, see {name}.log")
 
 
-def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=False, extra=""):
+def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=False, extra="", control=""):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     pins = "\n".join(f".param {key} = {value}" for key, value in setting.pins().items())
     kick_line = f".param kick_at = {KICK_AT}" if kick else ""
@@ -223,7 +223,7 @@ def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=
             ".options method=trap\n"
             ".control\noption num_threads=1\n"
             "save xdut.tankp xdut.tankn div_clk\n"
-            f"tran {step} {stop} 0 {step}\n"
+            f"{control}tran {step} {stop} 0 {step}\n"
             "let tank = v(xdut.tankp) - v(xdut.tankn)\n"
             f"wrdata {name}.dat tank v(div_clk)\n.endc\n.end\n")
     batch(folder, name, text)
@@ -283,10 +283,14 @@ def peak_density(frequency, output, equivalent):
     return float(np.mean(equivalent[near]))
 
 
-def hold_sigma(density, hold=NOISE_HOLD):
-    """Standard deviation of a sampled source held for hold seconds whose one-sided
-    density at low frequency is density (per rtHz)."""
-    return density / np.sqrt(2.0 * hold)
+def hold_sigma(density, frequency=0.0, hold=NOISE_HOLD):
+    """Standard deviation of a held random source whose one-sided density (per Hz) at
+    frequency is density.
+
+    Held samples have a density of 2 sigma² hold sinc²(f hold), so the sinc at
+    the frequency that matters is divided out.
+    """
+    return float(np.sqrt(density / (2.0 * hold)) / np.sinc(frequency * hold))
 
 
 def growth_edges(folder, fcode, half_units, vdd, seed=NOISE_SEED):
@@ -294,12 +298,13 @@ def growth_edges(folder, fcode, half_units, vdd, seed=NOISE_SEED):
     stages released as the late window opens, and the divided edges counted in it."""
     start, end = late_window()
     setting = Setting(half_units)
-    sigma = hold_sigma(tank_noise_density(folder, fcode, setting))
-    noise = (f".options seed={seed}\n"
-             f".param clear_run = 1  clear_until = {KICK_AT + start:.6g}\n"
-             f"i_tank_noise  xdut.tankp  xdut.tankn  dc 0  trrandom(2 {NOISE_HOLD:.6g} 0 {sigma:.6g} 0)\n")
+    sigma = hold_sigma(tank_noise_density(folder, fcode, setting) ** 2, F_TARGET)
+    noise = (f".param clear_run = 1  clear_until = {KICK_AT + start:.6g}\n"
+             f"v_tank_noise  tank_noise  0  dc 0  trrandom(2 {NOISE_HOLD:.6g} 0 {sigma:.6g} 0)\n"
+             "g_tank_noise  xdut.tankp  xdut.tankn  tank_noise  0  1\n")
     time, _, clock = transient_deck(folder, f"detect_f{fcode}_s{half_units}_seed{seed}", fcode, setting,
-                                    f"{KICK_AT + end:.4g}", DETECT_STEP, divider=True, extra=noise)
+                                    f"{KICK_AT + end:.4g}", DETECT_STEP, divider=True, extra=noise,
+                                    control=f"setseed {seed}\n")
     return rising_edges(time, clock, (KICK_AT + start, KICK_AT + end), vdd / 2)
 
 
@@ -683,24 +688,43 @@ def ideal_code(tail_q, target=Q_TARGET):
     raise CalibrationError("Q never reaches the target over the tail codes")
 
 
-def fit(path=RECORD):
-    """The map from detected threshold to working tail code, fitted on every recorded corner,
-    and the count target from the strong oscillation's mean offset."""
+FIT_ON = ("tt", "ss_cold", "ss_hot", "ff_cold", "tt_m40", "tt_27", "tt_85", "ss_m40", "ss_27", "ss_85",
+          "ff_m40", "ff_27", "ff_85")
+MAP_TABLE = ROOT / "doc" / "tables" / "cal_map.rst"
+
+
+def fit(path=RECORD, fit_on=FIT_ON):
+    """The map from detected threshold to working tail code, fitted on the named records alone,
+    the count target from their strong oscillation's mean offset, and the codes that the map
+    picks at every record, the ones it was not fitted on included."""
     corners = {line.split()[0][len("corner="):]: read_tail_q(line)
                for line in path.read_text().splitlines() if line.startswith("corner=")}
-    detected = np.array([value[0] for value in corners.values()], float)
-    ideal = np.array([ideal_code(value[1]) for value in corners.values()])
+    missing = [name for name in fit_on if name not in corners]
+    if missing:
+        raise CalibrationError(f"no record to fit the map on at {', '.join(missing)}")
+    detected = np.array([corners[name][0] for name in fit_on], float)
+    ideal = np.array([ideal_code(corners[name][1]) for name in fit_on])
     gain, offset = np.polyfit(detected, ideal, 1)
     map_gain, map_offset = round(gain * 2 ** MAP_SHIFT), round(offset * 2 ** MAP_SHIFT + 2 ** (MAP_SHIFT - 1))
-    mean_offset = float(np.mean([value[2] for value in corners.values()]))
+    mean_offset = float(np.mean([corners[name][2] for name in fit_on]))
     window = rtl_parameter("COUNT_WINDOW")
     target = round(F_TARGET / 16 * window / REFERENCE_HZ * (1 + mean_offset / 100))
     print(f"map: code = {gain:.4f} s_th {offset:+.3f}, MAP_GAIN = {map_gain}, MAP_OFFSET = {map_offset}")
     print(f"count: mean offset {mean_offset:+.3f}%, COUNT_TARGET = {target}")
-    for (name, (s_th, tail_q, _)), want in zip(corners.items(), ideal):
+
+    rule = "============  ======  ===  =====  ====  ======  ======"
+    lines = [".. Generated by qlc/calibrate.py (python3 -m qlc.calibrate fit) from trim/calibration.txt. Do not edit.",
+             "", f"The map is code = ({map_gain} s {map_offset:+d}) >> {MAP_SHIFT}, fitted by least squares on",
+             f"{len(fit_on)} records; the count target is {target}.", "", rule,
+             "Record        fitted  s    ideal  code  Q       next", rule]
+    for name, (s_th, tail_q, _) in corners.items():
         code = min(max((map_gain * s_th + map_offset) >> MAP_SHIFT, 0), TAIL_MAX)
-        print(f"{name:<14} s_th {s_th:>3}  ideal {want:5.2f}  code {code:>2}  Q {tail_q[code]:.4g}  "
-              f"next {tail_q[min(code + 1, TAIL_MAX)]:.4g}")
+        want = ideal_code(tail_q)
+        lines.append(f"{name:<12}  {'yes' if name in fit_on else 'no':<6}  {s_th:>3}  {want:5.2f}  {code:>4}  "
+                     f"{tail_q[code]:6.4g}  {tail_q[min(code + 1, TAIL_MAX)]:6.4g}")
+    lines.append(rule)
+    MAP_TABLE.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[2:]))
 
 
 def main(argv):

@@ -16,9 +16,9 @@ from qlc.runs import record_cpu
 
 BELOW        = 2                  # half units under the detected setting
 CHAIN_BAND   = (10e6, 8e9)        # every band that the divider chain passes
-CHAIN_POINTS = 4000
+CHAIN_POINTS = 2000
 TANK_BAND    = (2.1e9, 2.9e9)     # fine band about the tank's resonance
-TANK_POINTS  = 8001
+TANK_POINTS  = 4001
 CLOCK        = "xdut.xdivider.ckp, xdut.xdivider.ckn"
 TANK         = "xdut.tankp, xdut.tankn"
 

@@ -434,10 +434,33 @@ def results():
     splice("results", table)
 
 
+# ---------------------------------------------------------------- detection over seeds
+
+def seeds(places, jobs):
+    """The whole detection, with the tank's noise, repeated over the seeds at each (config, corner)."""
+    cells = [["corner", *(f"seed {seed}" for seed in calibrate.SEEDS), "spread"]]
+    commands = []
+    for config, corner in places:
+        figures, _, command = simulate(config, ["cal_seeds"], f"record_seeds_{corner}", "--corner", corner,
+                                       "--samples", "0", "-j", str(jobs))
+        commands.append(command)
+        found = figures.get(("cal_seeds", corner))
+        if not isinstance(found, dict) or "detected_spread" not in found:
+            raise RecordError(f"the detection over seeds failed at {corner}: {found}")
+        cells.append([corner, *(str(int(found[f"detected_seed{seed}"])) for seed in calibrate.SEEDS),
+                      str(int(found["detected_spread"]))])
+    write("detect_seeds", "detect-seeds", "Detected threshold over noise seeds",
+          ["The detection as the controller runs it (a kick, then at least four divided",
+           "edges late in the window), on transistors with the tank's seeded noise, at the",
+           f"recorded final bank code, on the {netlist_kind(CONFIG)} netlists. Each seed gives the",
+           "lowest tail setting, in half units, at which the tank is read as growing. The",
+           "spread must stay within one half unit.", "", *simple_table(cells)], " and ".join(commands))
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m qlc.records")
     parser.add_argument("record", choices=["mismatch", "bank", "iip3", "crossings", "model", "results",
-                                           "cal-temperature"])
+                                           "cal-temperature", "detect-seeds"])
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
@@ -453,6 +476,8 @@ def main(argv):
         results()
     elif args.record == "cal-temperature":
         cal_temperature(args.jobs)
+    elif args.record == "detect-seeds":
+        seeds([(CONFIG, "tt"), (CROSSING, "ss_cold_hv")], args.jobs)
     else:
         crossings(args.jobs)
     return 0

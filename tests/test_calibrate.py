@@ -160,20 +160,27 @@ def test_boundary_needs_the_setting_below():
 
 
 def test_detection_walks_down_to_the_boundary(monkeypatch, tmp_path):
-    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd: s >= 21)
+    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd, seed: s >= 21)
     detected, tests = calibrate.detection(tmp_path, 13, 29.2, 1.8, workers=3)
     assert detected == 21
     assert tests[20] is False and tests[21] is True
 
 
 def test_detection_walks_up_to_the_boundary(monkeypatch, tmp_path):
-    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd: s >= 33)
+    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd, seed: s >= 33)
     detected, _ = calibrate.detection(tmp_path, 13, 29.2, 1.8, workers=3)
     assert detected == 33
 
 
+def test_detection_passes_its_seed_to_every_test(monkeypatch, tmp_path):
+    seeds = set()
+    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd, seed: seeds.add(seed) or s >= 30)
+    detected, _ = calibrate.detection(tmp_path, 13, 29.2, 1.8, workers=3, seed=14)
+    assert detected == 30 and seeds == {14}
+
+
 def test_detection_without_a_boundary_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd: True)
+    monkeypatch.setattr(calibrate, "grows", lambda folder, fcode, s, vdd, seed: True)
     with pytest.raises(CalibrationError):
         calibrate.detection(tmp_path, 13, 29.2, 1.8, workers=3, batches=2)
 
