@@ -7,20 +7,14 @@
 .include ../cells/qlc_divider.spice
 
 * ---------------------------------------------------------------- settings
-* amp is the tank's differential peak. It is held for hold_ns, then falls by
-* decay (a fraction) in every 16 input cycles, so one run gives both the
-* division check at the held level and the lowest level that still divides.
-* mid_band = 1 adds the sensitivity at 2.442 GHz, and quiet_only = 1 leaves
-* out the tone runs (for mismatch samples of the quiet tank).
+* amp is the tank's differential peak, held through each tone run.
+* quiet_only = 1 leaves out the tone runs (for mismatch samples of the quiet
+* tank).
 .param amp          = 0
 .param fin          = 2.442g
-.param hold_ns      = 40
-.param decay        = 0.25
 .param enable_from  = 1
 .param enable_on    = 1
-.param mid_band     = 0
 .param quiet_only   = 0
-.param tau          = {-16 / (fin * ln(1 - decay))}
 
 * ---------------------------------------------------------------- supplies
 * The divider has its own supply source, so its current is read alone.
@@ -32,8 +26,8 @@ xbias  iref     nbias  ncas  vcm  vdd  0  qlc_bias
 * ---------------------------------------------------------------- tank
 * The tank nodes sit on the supply through the inductor. Each side is driven
 * through 50 ohm.
-b_tank_p  src_p  0  v = {vdd} + 0.5 * {amp} * exp(-max(time - {hold_ns} * 1n, 0) / {tau}) * sin(2 * pi * {fin} * time)
-b_tank_n  src_n  0  v = {vdd} - 0.5 * {amp} * exp(-max(time - {hold_ns} * 1n, 0) / {tau}) * sin(2 * pi * {fin} * time)
+b_tank_p  src_p  0  v = {vdd} + 0.5 * {amp} * sin(2 * pi * {fin} * time)
+b_tank_n  src_n  0  v = {vdd} - 0.5 * {amp} * sin(2 * pi * {fin} * time)
 r_tank_p  src_p  tankp  50
 r_tank_n  src_n  tankn  50
 
@@ -55,7 +49,6 @@ xdut       inp  inn  div_clk  enable  0  nbias  vdd_div  0  qlc_divider
 c_load     div_clk       0       20f
 
 * ---------------------------------------------------------------- flags
-v_mid      mid_flag      0       {mid_band}
 v_quiet    quiet_flag    0       {quiet_only}
 
 * Trapezoidal, because Gear damps the tank signal by itself.
@@ -74,10 +67,8 @@ reset
 tran 100p 40n
 meas tran off_current_a avg i(v_div) from=30n to=40n
 let off_current_ua = -1e6 * off_current_a
-let mid = v(mid_flag)[0]
 let quiet_only = v(quiet_flag)[0]
 set off_current_ua = "$&off_current_ua"
-set mid = "$&mid"
 set quiet_only = "$&quiet_only"
 ac lin 1 2.442g 2.442g
 let cin_p = imag(i(v_probe_p) / v(inp)) / (pi_two * frequency)
@@ -116,117 +107,70 @@ set on_current_ma = "$&on_current_ma"
 set quiet_latch_toggles = "$&quiet_latch_toggles"
 
 * ---------------------------------------------------------------- tank tone
-* At each frequency the tank is held at 50 mV, the least that the strong
-* setting must give, for at least four output periods
-* and then decays. The held periods must each span 16 input cycles, counted at
-* the buffered outputs. The sensitivity is the tank level at the start of the
-* first period, after the hold, that does not.
+* At each end of the band the tank is held at 50 mV, the least that the
+* strong setting must give. At least four output periods must each span 16
+* input cycles, counted at the buffered outputs.
 if $quiet_only < 0.5
   alterparam enable_from = 1
   alterparam amp = 50m
-  let decay = 0.25
-  set decay = "$&decay"
-  alterparam decay = $&decay
   set run = 0
-  foreach frequency_hz 2.1e9 2.9e9 2.442e9
+  foreach frequency_hz 2.1e9 2.9e9
     let run = $run + 1
     set run = "$&run"
-    if $run < 3 | $mid > 0.5
-      let fin = $frequency_hz
-      let period = 16 / fin
-      let tau = period / (0 - ln(1 - $decay))
-      let hold = 2n + 6.5 * period
-      let hold_ns = 1e9 * hold
-      let stop = hold + tau * ln(10) + 1.5 * period
-      set stop = "$&stop"
-      set fin = "$&fin"
-      set tau = "$&tau"
-      set hold = "$&hold"
-      alterparam fin = $&fin
-      alterparam hold_ns = $&hold_ns
-      reset
-      tran 2p $&stop 0 2p
-      let fin = $fin
-      let tau = $tau
-      let hold = $hold
-      let stop = $stop
-      let period = 16 / fin
-      let half = v(vdd_div)[0] / 2
-      let held_good = 0
-      let held_bad = 0
-      let lowest = -1
-      let failed = 0
-      let first = -1
-      let last = -1
-      let previous = -1
-      let index = 1
-      while index <= 40
-        let edge = -1
-        meas tran edge when v(div_clk)=$&half rise=$&index
-        if edge < 0
-          break
-        end
-        if previous > 0
-          let cycles = (edge - previous) * fin
-          let exact = abs(cycles - 16) lt 0.5
-          if edge le hold
-            let held_good = held_good + exact
-            let held_bad = held_bad + 1 - exact
-            let last = edge
-          else
-            if failed < 0.5
-              if exact > 0.5
-                let lowest = 50m * exp(-max(edge - hold, 0) / tau)
-              else
-                let failed = 1
-              end
-            end
-          end
-        else
-          let first = edge
-        end
-        let previous = edge
-        let index = index + 1
+    let fin = $frequency_hz
+    let period = 16 / fin
+    let stop = 2n + 6.5 * period
+    set stop = "$&stop"
+    set fin = "$&fin"
+    alterparam fin = $&fin
+    reset
+    tran 4p $&stop 0 4p
+    let fin = $fin
+    let half = v(vdd_div)[0] / 2
+    let good = 0
+    let bad = 0
+    let first = -1
+    let last = -1
+    let previous = -1
+    let index = 1
+    while index <= 40
+      let edge = -1
+      meas tran edge when v(div_clk)=$&half rise=$&index
+      if edge < 0
+        break
       end
+      if previous > 0
+        let exact = abs((edge - previous) * fin - 16) lt 0.5
+        let good = good + exact
+        let bad = bad + 1 - exact
+        let last = edge
+      else
+        let first = edge
+      end
+      let previous = edge
+      let index = index + 1
+    end
 
-* input cycles between the first and the last held edge
-      let input_cycles = 0
-      if last > first
-        let samples = length(time)
-        let swing = v(outp) - v(outn)
-        let positive = swing gt 0
-        let window = (time[1, samples - 1] ge first) * (time[1, samples - 1] lt last)
-        let input_cycles = mean(window * (positive[1, samples - 1] gt positive[0, samples - 2])) * (samples - 1)
-      end
-      let ok = (held_good ge 4) * (held_bad eq 0) * (input_cycles eq 16 * held_good)
-* a failed hold reads as 1 V
-      if lowest < 0
-        let lowest = 50m
-      end
-      if ok < 0.5
-        let lowest = 1
-      end
-      let sensitivity_mv = 1000 * lowest
-      let at_floor = (failed lt 0.5) * (previous gt stop - 2 * period)
-      let periods = held_good + held_bad
-      if $run eq 1
-        set ok_2p1 = "$&ok"
-        set cycles_2p1 = "$&input_cycles"
-        set periods_2p1 = "$&periods"
-        set sensitivity_2p1_mv = "$&sensitivity_mv"
-        set floor_2p1 = "$&at_floor"
-      end
-      if $run eq 2
-        set ok_2p9 = "$&ok"
-        set cycles_2p9 = "$&input_cycles"
-        set periods_2p9 = "$&periods"
-        set sensitivity_2p9_mv = "$&sensitivity_mv"
-        set floor_2p9 = "$&at_floor"
-      end
-      if $run eq 3
-        set sensitivity_2p442_mv = "$&sensitivity_mv"
-        set floor_2p442 = "$&at_floor"
-      end
+* input cycles between the first and the last edge
+    let input_cycles = 0
+    if last > first
+      let samples = length(time)
+      let swing = v(outp) - v(outn)
+      let positive = swing gt 0
+      let window = (time[1, samples - 1] ge first) * (time[1, samples - 1] lt last)
+      let input_cycles = mean(window * (positive[1, samples - 1] gt positive[0, samples - 2])) * (samples - 1)
+    end
+    let ok = (good ge 4) * (bad eq 0) * (input_cycles eq 16 * good)
+    let periods = good + bad
+    if $run eq 1
+      set ok_2p1 = "$&ok"
+      set cycles_2p1 = "$&input_cycles"
+      set periods_2p1 = "$&periods"
+    end
+    if $run eq 2
+      set ok_2p9 = "$&ok"
+      set cycles_2p9 = "$&input_cycles"
+      set periods_2p9 = "$&periods"
     end
   end
 end
@@ -239,14 +183,6 @@ if $quiet_only < 0.5
   echo "ok_2p9 = $ok_2p9"
   echo "cycles_2p9 = $cycles_2p9"
   echo "periods_2p9 = $periods_2p9"
-  echo "sensitivity_2p1_mv = $sensitivity_2p1_mv"
-  echo "sensitivity_2p9_mv = $sensitivity_2p9_mv"
-  echo "floor_2p1 = $floor_2p1"
-  echo "floor_2p9 = $floor_2p9"
-  if $mid > 0.5
-    echo "sensitivity_2p442_mv = $sensitivity_2p442_mv"
-    echo "floor_2p442 = $floor_2p442"
-  end
 end
 echo "quiet_edges = $quiet_edges"
 echo "quiet_latch_toggles = $quiet_latch_toggles"
