@@ -22,7 +22,9 @@ foreach bank 0 31
     alterparam fcode_run = $bank
     alterparam qcode_run = 15
     reset
-    tran 4p 41n 0 4p
+* The run ends off its 4 ps grid, because on the grid ngspice 45 stopped
+* at the last point with a collapsed step.
+    tran 4p 40.21n 0 4p
     let tank = v(xdut.tankp) - v(xdut.tankn)
 
 * swing in two late windows, and the period from the last rising crossings

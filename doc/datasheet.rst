@@ -95,6 +95,9 @@ The filter's top cell ``qlc_filter`` has the ports below.
    * - en_div
      - input
      - divider enable, 0 in filter mode
+   * - div_clear
+     - input
+     - holds the divider's toggle stages in reset while high
    * - div_clk
      - output
      - the tank divided by 16, rail to rail
@@ -109,7 +112,8 @@ The controller ``qlc_cal`` drives the calibration inputs and the trim
 inputs. Its own ports are ``refclk``, ``rst_n``, ``cal``, ``code_sel``,
 ``ref_alive``, ``div_clk``, the pin codes ``fcode_pin[4:0]`` and
 ``qcode_pin[3:0]``, the trim outputs ``fcode[4:0]`` and ``qcode[3:0]``, the
-flags ``cal_done`` and ``cal_fail``, and the five cal-mode outputs above.
+flags ``cal_done`` and ``cal_fail``, the five cal-mode outputs above and
+``div_clear``.
 
 3 Operating conditions
 ======================

@@ -467,3 +467,95 @@ the controller toggled twice on one divided edge in a short trial run. The
 bridge now has a single threshold at half the supply. The d_cosim model's
 own delay, 1 ns unless set, is set to 350 ps as the clock-to-output of the
 controller's flops.
+
+31 A divider that toggled on noise
+==================================
+
+The calibration's detection was first judged on noise-free transients, with
+the divider made as sensitive as possible: a seven-stage limiter with a gain
+of 470 from the tank to the latch clock, against a clock offset of 0.168 V,
+so the decision amplitude was 0.36 mV on the tank at tt. A ``.noise`` run of
+the filter in calibration mode (bench ``detect_noise``) put 1.39 V rms on
+the latch clock at tt over 10 MHz to 8 GHz, most of it below 1 GHz, where the
+65 MHz input coupling, the 50 MHz clock coupling and the offset loop left the
+stages their full gain. The ratio of the clock offset to that noise was 0.04
+to 0.48 over the four corners and six crossings, so the latch would toggle
+on noise alone and the calibration would end in ``cal_fail`` on silicon.
+
+The limiter was cut to three stages with 2.5 kohm loads, the offset loop now
+closes around those three, and the clock coupling's corner moved from 50 to
+250 MHz. The decision amplitude rose to 10.7 to 27.7 mV and the divider's own
+supply current fell from 4.15 to 2.57 mA at tt. The figures at every corner
+are in section 12 of the datasheet. The planted fault
+``divider_seven_stages`` restores the landed limiter and must fail the noise
+rows and the seeded bench.
+
+32 The decision amplitude against the kick
+==========================================
+
+The decision amplitude T must stand at least six times the rms noise at the
+latch clock, and the kick must be at least 1.5 T. Two half units below the
+detected setting, the tank's own noise alone is 0.76 to 1.88 mV over the ten
+corners, highest at ss_hot. At ff_hot_lv and ss_low_hot, where the kick is
+weakest (12.35 and 12.38 mV), that noise (1.36 and 1.30 mV) already asks for
+T of 8.2 and 7.8 mV, against the 8.2 mV that the kick allows, before the
+divider's own noise is added. The kick cannot grow there, because it follows
+vdd and the MIM corner and is bound by 12 fF on each tank node. T must
+therefore follow the tank's noise over the corners within a factor of about
+1.5. Three attempts were recorded, each evaluated at all ten corners with a
+bench of the buffers and the divider from an ideal tank, the tank's noise
+two half units below the AC threshold taken from ``.noise`` of the filter.
+
+1. Four resistor-loaded stages with one 400 MHz coupling between the second
+   and the third: T 5.4 to 23.2 mV, noise ratio 4.6 to 13.4, K/T 0.53 to
+   4.5. The noise row is missed at the four cold corners with high passives.
+2. A resistor-loaded input stage and three stages whose gain is a device
+   ratio (an NMOS pair loaded by a PMOS diode beside a PMOS current source
+   that carries most of the current), with two couplings: T 13 to 37 mV,
+   ratio 10.1 to 18.7, K/T 0.34 to 1.86. The ratio-set stages spread less,
+   but their couplings and the hot corners still spread T by 2.8 times, and
+   with the input stage of the same kind the chain's own noise rose to 1.5
+   to 3.3 mV on the tank.
+3. Three resistor-loaded stages inside the offset loop, the landed design:
+   T 10.7 to 27.7 mV, ratio at least 6.8, K/T 0.45 to 2.25.
+
+A resistor-loaded stage's gain moves by a factor of 1.6 over the corners
+(gm by 1.5, the load by 1.4), so three stages spread T by 2.6 times, with
+its top at the hot corners with low passives, where the kick is lowest.
+The landed design keeps the noise row, the gate, at every corner, and the
+kick margin stays unmet where ``signoff/pending`` lists it. A decision
+amplitude above the kick still finds the threshold, because a tank half a
+unit above it grows by about three times within the window.
+
+33 A divided edge at the release of the toggles
+===============================================
+
+The seeded bench found one divided edge in the late window with the tank
+quiet at tt and ss_low_hot, about 0.7 ns after the toggle stages left reset.
+The reset pulled the master's output low, so a clock resting high let the
+open slave set the first stage as soon as the reset fell, and the edge
+rippled through the other two. The master's output stage became a NAND with
+the inverted reset, so a toggle leaves reset with its slave holding a high
+and its output low at either clock level. The quiet runs have shown no edge
+since, and every test now starts the controller's count of four from zero.
+
+34 Seeded noise in ngspice
+==========================
+
+Four traps of ngspice 45 were met while sizing the seeded sources.
+
+- ``.options seed`` after the sign-off header's own seed is ignored, so two
+  seeds gave the same sequence. The decks set ``setseed`` in ``.control``
+  before the transient.
+- A current source's ``trrandom`` beside a voltage source's ``trrandom``
+  came out about a hundred times too small. Every seeded noise is a voltage
+  ``trrandom`` driving a transconductor.
+- Each sample of a ``trrandom`` source is a breakpoint, after which ngspice
+  takes a backward-Euler step that damps the tank in proportion to the step
+  squared over the sample time. The samples are held for 80 ps, which at
+  8 ps steps moves a growing tank's 1/Q by about 1.3e-4, a tenth of a half
+  unit.
+- The seeded bench's own tank, with its centre tap on vdd, rang in common
+  mode near 18 GHz with volts of swing, because the followers' input
+  conductance is negative far above f0. A 200 ohm resistor from the tap to
+  vdd, which carries no differential current, damps it.

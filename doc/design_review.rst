@@ -8,7 +8,9 @@ Design review
 The plan was reviewed before any circuit work by readers who saw only the
 specification, the plan and the locked limits, and again after the first
 filter, with its measurements, by a reader who had no part in it (findings
-R12 to R20), and once more before the calibration mode (findings R21 to R29).
+R12 to R20), once more before the calibration mode (findings R21 to R29),
+and after it, with ``.noise`` runs of the landed netlist (findings R30 to
+R37).
 Each finding below names the
 failing case they worked through, its severity, the fix taken into the plan
 and the test or run that covers it.
@@ -260,3 +262,72 @@ and the test or run that covers it.
      - ``make sim`` draws the core first.
      - ``.ci/run`` runs ``make sim`` on its clean clone before ``make
        check``.
+   * - R30
+     - The divider toggled on noise. Its seven-stage limiter put 1.39 V rms
+       on the latch clock at tt against a 0.168 V clock offset, and every
+       transient of the detection was noise-free.
+     - blocker
+     - Three limiter stages behind a 250 MHz clock coupling (decision
+       amplitude 10.7 to 27.7 mV). Growth counts only from four divided
+       edges, and the toggle stages are held in reset until the late window
+       opens. The detection's transients carry the tank's noise as a seeded
+       current sized from ``.noise``.
+     - Rows ``detect_ratio_quiet`` and ``detect_ratio_below`` (bench
+       ``detect_noise``) and ``seeded_quiet``, ``seeded_below`` and
+       ``seeded_detected`` (bench ``detect_seeded``) at every corner and
+       crossing. The planted fault ``divider_seven_stages``, which must fail
+       the ratio row and the seeded bench. ``make detect-seeds``. The
+       controller's testbench with one and three lone divided edges.
+   * - R31
+     - CI took 74 minutes and 450 CPU-minutes, before the whole filter is
+       drawn.
+     - major
+     - ``.ci/run`` prints the wall and CPU time of each configuration, the
+       configurations run at once, and the costliest benches were cut
+       (design notes).
+     - The times that ``.ci/run`` prints and ``make cpu-table``
+       (``doc/tables/cpu_minutes.rst``). The budget of 200 CPU-minutes is
+       listed in ``signoff/pending`` while it is missed.
+   * - R32
+     - The map was fitted on the corners that then judged it.
+     - minor
+     - The map is fitted on the four locked corners alone.
+     - ``doc/tables/cal_map.rst`` gives the codes it picks at every record,
+       the six crossings and nine temperatures marked as not fitted on, and
+       the crossings' calibrated rows judge it in CI.
+   * - R33
+     - A budget of 300 CPU-minutes would not fit a machine with two cores.
+     - blocker
+     - The budget is 200 CPU-minutes and 35 minutes of wall time on 8 cores,
+       noise benches included.
+     - As R31.
+   * - R34
+     - No decision amplitude met both bounds at the weakest kick.
+     - major
+     - T is held to six times the noise at every corner, the gate. At
+       ff_hot_lv and ss_low_hot the tank's own noise asks for more T than
+       the 12.4 mV kick allows at 1.5 T (design notes).
+     - Row ``kick_margin`` (kick bench) at every corner, listed in
+       ``signoff/pending`` where it is missed.
+   * - R35
+     - The decision amplitude was quoted two ways, and the noise was taken
+       over too narrow a band.
+     - major
+     - T is the clock offset over the gain from the tank to the latch clock,
+       and the noise is integrated at the latch clock from 10 MHz to 8 GHz,
+       the chain's whole passband, with a fine sweep over the tank's band.
+     - The ``detect_noise`` and kick benches, and ``tests/test_detect.py``.
+   * - R36
+     - A few seeded windows cannot fail a marginal divider, and noise
+       injected as a voltage at the divider loses the tank's correlation time.
+     - major
+     - The ``.noise`` ratio is the gate. The seeded bench drives a current
+       across its tank, sized from ``.noise`` at that corner.
+     - The planted fault ``divider_seven_stages`` fails the seeded bench
+       (design notes).
+   * - R37
+     - The record and its repeat in CI would disagree.
+     - minor
+     - ``make calibration`` and the cal_confirm bench run the same deck, with
+       the same seed, through ``qlc.calibrate.growth_edges``.
+     - Row ``cal_record_match`` at every corner and crossing.

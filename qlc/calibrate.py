@@ -27,6 +27,7 @@ CASES        = ROOT / "tests" / "cases" / "cal"
 REFERENCE_HZ = 32e6
 KICK_AT      = 5e-9
 STRONG_SPAN  = (25e-9, 45e-9)
+GRID_OFFSET  = 3e-12         # transients end off their step grid, see strong_offset
 OFFSET_MATCH = 0.05          # % between the recorded and the repeated strong-oscillation offset
 NEAR_BANDS   = ((0.90, 1.06), (0.975, 1.005))
 WORKERS      = 3             # ngspice processes a corner runs at once for its transients
@@ -236,7 +237,9 @@ def transient_deck(folder, name, fcode, setting, stop, step, kick=True, divider=
 
 def strong_offset(folder, fcode, f_ac):
     """Strong oscillation on transistors against the AC resonance at the same setting, in %."""
-    time, tank, _ = transient_deck(folder, f"strong_f{fcode}", fcode, strong_setting(), STRONG_SPAN[1], STRONG_STEP)
+    # On its step grid ngspice 45 can stop at the last point with a collapsed step.
+    time, tank, _ = transient_deck(folder, f"strong_f{fcode}", fcode, strong_setting(),
+                                   f"{STRONG_SPAN[1] + GRID_OFFSET:.6g}", STRONG_STEP)
     return 100.0 * (oscillation_frequency(time, tank, STRONG_SPAN) / f_ac - 1.0)
 
 
@@ -303,7 +306,7 @@ def growth_edges(folder, fcode, half_units, vdd, seed=NOISE_SEED):
              f"v_tank_noise  tank_noise  0  dc 0  trrandom(2 {NOISE_HOLD:.6g} 0 {sigma:.6g} 0)\n"
              "g_tank_noise  xdut.tankp  xdut.tankn  tank_noise  0  1\n")
     time, _, clock = transient_deck(folder, f"detect_f{fcode}_s{half_units}_seed{seed}", fcode, setting,
-                                    f"{KICK_AT + end:.4g}", DETECT_STEP, divider=True, extra=noise,
+                                    f"{KICK_AT + end + GRID_OFFSET:.6g}", DETECT_STEP, divider=True, extra=noise,
                                     control=f"setseed {seed}\n")
     return rising_edges(time, clock, (KICK_AT + start, KICK_AT + end), vdd / 2)
 
@@ -459,14 +462,15 @@ def boundary(tests):
     return min((s for s, grew in tests.items() if grew and tests.get(s - 1) is False), default=None)
 
 
-def detection(folder, fcode, ac, vdd, workers=WORKERS, batches=4, seed=NOISE_SEED):
+def detection(folder, fcode, ac, vdd, workers=WORKERS, batches=4, seed=NOISE_SEED, first=None):
     """The detected threshold at one bank code, from settings run in parallel batches.
 
-    A kick of at least 1.5 decision amplitudes puts the detected threshold
-    within about half a unit of the AC one, so the first batch straddles it.
+    The kick must grow past the decision amplitude, so the detected threshold
+    lies up to about a unit and a half above the AC one, and the first batch
+    starts just below the AC one unless first is given.
     """
     tests = {}
-    start = int(np.floor(ac)) - DETECTION_BELOW
+    start = int(np.floor(ac)) - DETECTION_BELOW if first is None else first
     batch = [s for s in range(start, start + workers) if 0 < s <= SETTING_MAX]
     for _ in range(batches):
         with ThreadPoolExecutor(workers) as pool:
@@ -533,7 +537,8 @@ def seeds():
     record = recorded_corner(corner)
     found = {}
     for seed in SEEDS:
-        detected, tests = detection(folder, record["fcode"], record["ac"], vdd, seed=seed)
+        detected, tests = detection(folder, record["fcode"], record["ac"], vdd, seed=seed,
+                                    first=record["detected"] - 1)
         found[seed] = detected
         print(f"detected_seed{seed} = {detected}", flush=True)
     print(f"detected_spread = {max(found.values()) - min(found.values())}")
@@ -688,8 +693,7 @@ def ideal_code(tail_q, target=Q_TARGET):
     raise CalibrationError("Q never reaches the target over the tail codes")
 
 
-FIT_ON = ("tt", "ss_cold", "ss_hot", "ff_cold", "tt_m40", "tt_27", "tt_85", "ss_m40", "ss_27", "ss_85",
-          "ff_m40", "ff_27", "ff_85")
+FIT_ON = ("tt", "ss_cold", "ss_hot", "ff_cold")    # the locked corners; the crossings and temperatures are held out
 MAP_TABLE = ROOT / "doc" / "tables" / "cal_map.rst"
 
 

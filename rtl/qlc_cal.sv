@@ -14,8 +14,8 @@ module qlc_cal #(
   parameter int TEST_END       = 9,
   parameter int GROW_EDGES     = 4,
   parameter int STRONG_SETTING = 63,
-  parameter int MAP_GAIN       = 18,
-  parameter int MAP_OFFSET     = -144,
+  parameter int MAP_GAIN       = 17,
+  parameter int MAP_OFFSET     = -153,
   parameter int MAP_SHIFT      = 6
 ) (
   input  logic       refclk,

@@ -74,12 +74,12 @@ def test_router_report_missing_or_garbled_fails(tmp_path):
 
 def test_chain_on_the_typical_table(tmp_path, monkeypatch, capsys):
     # Bank code 16 counts 1219.0 against 1221, its threshold 26.45 gives
-    # setting 27, and (18 * 27 - 144) >> 6 = 5. The runs with noise edges
+    # setting 27, and (17 * 27 - 153) >> 6 = 4. The runs with noise edges
     # count among the failures when they change the codes.
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["chain", str(TYPICAL)]) == 0
     printed = logic.read_figures(capsys.readouterr().out, logic.CHAIN_KEYS + logic.CODE_KEYS)
-    assert printed == {"fcode_cal": 16, "qcode_cal": 5, "threshold": 27, "cal_fail": 0,
+    assert printed == {"fcode_cal": 16, "qcode_cal": 4, "threshold": 27, "cal_fail": 0,
                        "cal_cycles": printed["cal_cycles"], "failures": 0, "grow_edges": 4}
     assert printed["grow_edges"] == rtl_parameter("GROW_EDGES")
     assert 1000 < printed["cal_cycles"] <= 9600

@@ -43,7 +43,7 @@ with the extracted core, so that the drawn wiring is part of Cpar.
                   |                      |
                 outp (200 fF)          outn (200 fF)
                   |                      |
-                  +---- qlc_divider -----+ <-- en_div --> div_clk
+                  +---- qlc_divider -----+ <-- en_div, div_clear --> div_clk
 
   iref --> qlc_bias --> nbias, ncas, vcm             cascode mirror
   refclk, cal --> qlc_refdet --> ref_alive           reference-alive detector
@@ -240,6 +240,7 @@ pin codes, or the controller's outputs when the calibration is used.
 | en_fine, en_ext, en_strong | input | calibration tail units (half a unit, 16 units, 32 units), 0 in filter mode |
 | kick | input | each edge kicks the tank by 12 to 25 mV differential, static in filter mode |
 | en_div | input | divider enable, 0 in filter mode |
+| div_clear | input | holds the divider's toggle stages in reset while high, between the controller's tests |
 | div_clk | output | tank divided by 16, rail to rail, into the controller |
 | refclk | input | 32 MHz reference, for the reference-alive detector |
 | cal | input | calibration in progress, enables the reference-alive detector |
@@ -261,6 +262,7 @@ outputs drive the filter's ports of the same names.
 | cal_done | output | calibrated codes valid |
 | cal_fail | output | the calibration failed, the pin codes are in use |
 | en_strong, en_ext, en_fine, en_div, kick | output | to the filter, each the AND of its state with cal, rst_n and ref_alive |
+| div_clear | output | to the filter, high through the threshold search except while a late window is open |
 
 ## 5 Use
 
@@ -278,8 +280,12 @@ corners and rewrites `trim/codes.spice`, and `make crossings` does the same at
 the six crossings and runs their benches. `make calibration` records the
 calibration's transistor transients at every corner and crossing into
 `trim/calibration.txt` and the corner tables of the controller's testbench
-into `tests/cases/cal/`. `make cal-temperature` calibrates at 27 C, holds the
-codes at -40 C and 85 C and calibrates again there. `make rtl` runs the
+into `tests/cases/cal/`, with the tank's seeded noise in every detection
+transient, and `python3 -m qlc.calibrate fit` fits the map on the four locked
+corners into `doc/tables/cal_map.rst`. `make detect-seeds` repeats the
+detection over five noise seeds at tt and ss_cold_hv. `make cal-temperature`
+calibrates at 27 C, holds the codes at -40 C and 85 C and calibrates again
+there. `make rtl` runs the
 controller's testbench and `make flow` its place and route. `make sizing`
 reruns the sizing script, which needs the extraction of the drawn core
 (`signoff extract signoff/qlc_bandpass.toml qlc_core`). `make records` reruns
@@ -288,8 +294,14 @@ corners, 100 mismatch samples, the IIP3 over input level and the crossings),
 each into a generated table in `doc/tables/`. `make datasheet` reruns the
 model over every corner and over temperature (`make model`), reruns the ac
 and iip3 benches for the figures (`make plots`) and puts the last sign-off
-run's results into the datasheet, so it needs a `make check` run first. Each
-long target prints one line a corner as it finishes.
+run's results into the datasheet, so it needs a `make check` run first.
+`make cpu-table` writes the CPU minutes of the last `make check` by
+configuration and bench into `doc/tables/cpu_minutes.rst`. Each long target
+prints one line a corner as it finishes.
+
+`make check` runs the three sign-off configurations at once, each allowed
+every core, and prints the wall and CPU time of each when they end; `.ci/run`
+also prints those of the whole run.
 
 The project needs the sign-off command `signoff`, which is part of the
 machine image and holds every figure to the specification. Its last line is
