@@ -151,7 +151,8 @@ if $quiet_only < 0.5
       let index = index + 1
     end
 
-* input cycles between the first and the last edge
+* input cycles between the first and the last edge, a count that the mean
+* over the samples gives only to rounding
     let input_cycles = 0
     if last > first
       let samples = length(time)
@@ -160,7 +161,7 @@ if $quiet_only < 0.5
       let window = (time[1, samples - 1] ge first) * (time[1, samples - 1] lt last)
       let input_cycles = mean(window * (positive[1, samples - 1] gt positive[0, samples - 2])) * (samples - 1)
     end
-    let ok = (good ge 4) * (bad eq 0) * (input_cycles eq 16 * good)
+    let ok = (good ge 4) * (bad eq 0) * (abs(input_cycles - 16 * good) lt 0.5)
     let periods = good + bad
     if $run eq 1
       set ok_2p1 = "$&ok"

@@ -380,9 +380,12 @@ oscillation threshold moves with the bank code.
    and the bank code is set by bisection for the count nearest the target.
    An empty window ends in ``cal_fail``.
 2. Threshold. At the final bank code the tail setting is searched in half
-   units, from 0 to 63, for the lowest one at which the tank still toggles
-   the divider 6 to 8 reference cycles after a kick. Each test starts from a
-   quenched tank.
+   units, from 0 to 63, for the lowest one at which the tank grows after a
+   kick: the divider must give at least four divided edges (64 tank cycles
+   above its decision amplitude) from 6 to 8 reference cycles after the
+   kick. Each test starts from a quenched tank, with the divider's toggle
+   stages held in reset (``div_clear``) until that window opens, so a lone
+   edge made by noise never reads as growth.
 3. Q. The working tail code follows from the detected threshold by a fixed
    line, ``qcode = (MAP_GAIN * s + MAP_OFFSET) >> 6``, clamped to 0 to 15.
 4. The codes go into registers, ``cal_done`` rises and every cal-mode enable
@@ -472,13 +475,13 @@ sim``, run at tt before the ``make check`` run).
 =========================  ===============================
 Figure                     Value
 =========================  ===============================
-Setup slack, slow (ns)     0.742
-Hold slack, slow (ns)      0.266
-Setup slack, fast (ns)     3.486
-Hold slack, fast (ns)      0.091
+Setup slack, slow (ns)     0.610
+Hold slack, slow (ns)      0.439
+Setup slack, fast (ns)     3.521
+Hold slack, fast (ns)      0.119
 Router DRC violations      0
 Antenna violations         0
-Area (um²)                 8351
+Area (um²)                 8810
 Longest calibration        1748 cycles (testbench)
 =========================  ===============================
 

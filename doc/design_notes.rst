@@ -559,3 +559,28 @@ Four traps of ngspice 45 were met while sizing the seeded sources.
   mode near 18 GHz with volts of swing, because the followers' input
   conductance is negative far above f0. A 200 ohm resistor from the tap to
   vdd, which carries no differential current, damps it.
+
+35 The calibration recorded again on the new detection
+======================================================
+
+With the three-stage divider the decision amplitude lies at or above the
+kick, so a decaying tank never reaches it in the late window and the tank
+must grow from the kick to it. ``make calibration`` therefore detected the
+first setting above the AC threshold at every corner and crossing, 0.3 to
+1.0 half units above it, where the landed divider had read settings 0.3 to
+2.3 half units below it. The detection transients carry the tank's noise
+as a seeded current and end 3 ps past the late window, off the 8 ps step
+grid, because a strong transient that ended on its 4 ps grid stopped at the
+last point with a collapsed step at eight corners of the first attempt. A
+comparison at tt of 8 ps against 4 ps steps on the landed divider, noise
+free, left the decision at the detected and the lower setting unchanged
+under that divider's one-edge rule (2 and 0 edges at 4 ps, 1 and 0 at
+8 ps) and moved the tank's late amplitude by the equivalent of 0.09 half
+units. The strong bench at 4 ps against 2 ps steps gave 895.7 and
+896.8 mV of swing at bank code 0 at tt and moved its frequency by 0.024%.
+
+The map was fitted again, on the four locked corners alone, and became
+``(17 s - 153) >> 6``. It picks the code nearest the ideal one at every
+sign-off corner and crossing, with Q_enh from 29.2 to 34.2 at the chosen
+code (``doc/tables/cal_map.rst``), the six crossings among the records it
+was not fitted on.

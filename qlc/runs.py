@@ -139,7 +139,10 @@ def cpu_table(reports):
         lines.append(f"{key[0] + ' ' + key[1]:<{width}}  {key[2]:<12}  {runs[key]:>5}  {minutes[key]:>11.1f}")
     lines.append(rule)
     total = sum(minutes.values())
-    lines += ["", f"Total: {total:.1f} CPU minutes in {sum(runs.values())} runs."]
+    lines += ["", f"Total: {total:.1f} minutes in {sum(runs.values())} runs. A command bench records its own CPU",
+              "time. A deck is timed by the span of its run folder's file times, which is its wall",
+              "time and exceeds its CPU time when more processes run than there are cores, so the",
+              "table ranks the benches and the configurations' CPU time below is the measure."]
     if TIMES.exists():
         lines += ["", "Wall and CPU time by configuration, as the run printed them:", "", "::", ""]
         lines += [f"    {line}" for line in TIMES.read_text().splitlines()]
