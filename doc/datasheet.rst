@@ -404,38 +404,86 @@ The radio must mute the LNA for the whole calibration, because the kick and
 the detection need a quiet input, and it must keep the 32 MHz reference
 running. A calibration takes at most 9600 reference cycles (300 us) by
 design. It is run at power-up and again whenever the temperature has moved
-by more than the step given in section 12.4 since the last one. The static
+by more than the step given in section 12.5 since the last one. The static
 pin codes stay available as an override with ``code_sel`` low.
 
 12.3 Calibrated figures
 -----------------------
 
-The table gives the codes that the controller chose at each corner and the
-filter's figures at those codes, from the calibrate bench of a ``make check``
-run on the extracted core with the other blocks as schematics. The time is
-in cycles of the 32 MHz reference.
+The table gives the codes that the controller chose at each corner and
+crossing and the filter's figures at those codes, from the calibrate bench
+of the clean-clone ``.ci/run`` of this revision, on the extracted core with
+the other blocks as schematics. The time is in cycles of the 32 MHz
+reference.
 
-=======  ====  ====  =========  ========  =====  =========  ===============  ======
-Corner   Bank  Tail  Threshold  f0 (GHz)  Q_enh  Gain (dB)  Ring-down (dB)   Cycles
-=======  ====  ====  =========  ========  =====  =========  ===============  ======
-tt       13    5     28         2.4488    29.92  9.73       22.6 / 19.9      1484
-ss_cold  5     2     16         2.4398    33.26  10.64      20.1 / 16.6      1484
-ss_hot   4     9     41         2.4533    31.94  9.17       21.2 / 19.2      1484
-ff_cold  26    2     18         2.4332    29.17  11.06      22.9 / 19.2      1484
-=======  ====  ====  =========  ========  =====  =========  ===============  ======
+============  ====  ====  =========  ========  =====  =========  ===============  ======
+Corner        Bank  Tail  Threshold  f0 (GHz)  Q_enh  Gain (dB)  Ring-down (dB)   Cycles
+============  ====  ====  =========  ========  =====  =========  ===============  ======
+tt            13    5     30         2.4488    29.92  9.73       22.6 / 19.9      1484
+ss_cold       5     2     18         2.4398    33.26  10.64      20.1 / 16.6      1484
+ss_hot        4     9     44         2.4533    31.94  9.17       21.2 / 19.2      1484
+ff_cold       26    2     19         2.4332    29.17  11.06      22.9 / 19.2      1484
+ss_cold_hv    5     2     17         2.4451    34.23  11.13      19.7 / 16.1      1484
+ff_hot_lv     24    10    47         2.4493    30.56  9.70       22.2 / 20.1      1484
+ss_low_cold   25    3     21         2.4363    32.89  11.61      20.3 / 17.0      1484
+ss_low_hot    24    11    52         2.4441    30.30  9.53       22.3 / 20.4      1484
+ff_high_cold  6     2     17         2.4396    33.60  11.17      19.9 / 16.2      1484
+ff_high_hot   5     8     40         2.4526    30.74  9.01       22.1 / 19.8      1484
+============  ====  ====  =========  ========  =====  =========  ===============  ======
 
 The ring-down is given at the chosen tail code and at the next one. The map
-picks codes with Q_enh from 28.1 to 34.2 at all ten corners and crossings in
-the recorded AC sweeps (``trim/calibration.txt``). The strong oscillation
-runs from 0.37% below to 0.42% above the filter's f0, which with the bank
-step bounds the calibrated f0 error at about 0.8%.
+``(17 s - 153) >> 6`` was fitted on the four locked corners and picks the
+code nearest the ideal one at every corner and crossing
+(``doc/tables/cal_map.rst``). The strong oscillation runs from 0.39% below
+to 0.39% above the filter's f0, which with the bank step bounds the
+calibrated f0 error at about 0.8%.
 
-12.4 Temperature
+12.4 Detection against noise
+----------------------------
+
+The divider decides at the clock of its first latch, whose two gates are
+biased 0.13 to 0.21 V apart. Its decision amplitude T, the steady tank
+amplitude at which the latch clock reaches that offset, is the offset over
+the gain from the tank to the latch clock. The tank counts as growing only
+from four divided edges in the late window, and the divider's toggle stages
+leave reset as that window opens. The table gives T, the rms noise and their
+ratio from ``.noise`` of the filter in calibration mode, the tank's noise
+over 2.1 to 2.9 GHz and the latch clock's over 10 MHz to 8 GHz, with the
+tank quiet and two half units below the detected setting, and the edges of
+the seeded transients (benches ``detect_noise``, ``kick`` and
+``detect_seeded`` of the same run).
+
+============  ======  ===========  ==============  ==============  =========  ======  ===============
+Corner        T (mV)  Tank below   Clock, quiet /  Ratio, quiet /  Kick (mV)  Kick/T  Seeded edges
+                      (mV)         below (mV)      below
+============  ======  ===========  ==============  ==============  =========  ======  ===============
+tt            17.2    1.12         13.5 / 17.3     12.5 / 9.7      17.7       1.02    0 / 0 / 10
+ss_cold       12.8    0.98         17.1 / 20.7     9.1 / 7.5       20.0       1.56    0 / 0 / 10
+ss_hot        19.6    1.60         16.4 / 21.1     10.0 / 7.8      18.5       0.95    0 / 0 / 10
+ff_cold       12.6    0.90         11.8 / 15.8     12.9 / 9.6      16.1       1.26    0 / 0 / 10
+ss_cold_hv    11.6    0.84         20.4 / 24.0     8.9 / 7.6       24.4       2.10    0 / 0 / 10
+ff_hot_lv     27.7    2.22         8.0 / 14.6      19.1 / 10.5     12.4       0.45    0 / 0 / 10
+ss_low_cold   15.4    0.97         9.5 / 12.3      13.3 / 10.3     13.4       0.87    0 / 0 / 10
+ss_low_hot    22.8    1.49         9.5 / 12.9      14.4 / 10.5     12.4       0.54    0 / 0 / 10
+ff_high_cold  10.7    0.98         20.0 / 26.6     9.8 / 7.4       24.1       2.25    0 / 0 / 10
+ff_high_hot   21.1    1.77         15.1 / 23.1     14.0 / 9.1      22.8       1.09    0 / 0 / 10
+============  ======  ===========  ==============  ==============  =========  ======  ===============
+
+The seeded edges are the most over three seeds with the tank quiet, the
+edges two half units below the detected setting after a 25 mV kick, and
+those at the detected setting after a 12 mV kick. The ratio must be at
+least 6 and holds everywhere. The kick falls short of 1.5 T at seven of the
+ten corners. There the tank must grow past T within the window, so the
+detected setting is the first above the AC threshold.
+
+12.5 Temperature
 ----------------
 
 A calibration holds Q_enh in its band only near the temperature at which it
-ran. The table gives Q_enh at the codes calibrated at 27 C for each process
-at 1.8 V, held at -40 C and 85 C, and the codes and figures of a calibration
+ran. The figures of this section were recorded on the previous divider,
+with its seven-stage limiter, and were not run again for this revision.
+The table gives Q_enh at the codes calibrated at 27 C for each process at
+1.8 V, held at -40 C and 85 C, and the codes and figures of a calibration
 run again there. It comes from ``make cal-temperature`` (the calibrate bench
 of ``signoff/records/qlc_temperature.toml`` on the extracted core, with the
 transistor figures of its nine corners recorded by the same target), and is
@@ -460,7 +508,7 @@ leaves a margin of at least 4 C at every process. Calibrated again at
 -40 C and 85 C, Q_enh lies between 28.8 and 33.8 and f0 between 2.4322 and
 2.4563 GHz.
 
-12.5 Controller
+12.6 Controller
 ---------------
 
 ``qlc_cal`` is synthesised and routed on sky130hd by ``flow/run.sh`` with the
@@ -469,8 +517,8 @@ stock OpenROAD flow, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 31.25 ns and the divided clock at 5.0 ns, as asynchronous groups. Every
 crossing of the two domains is a two-flop synchroniser, an asynchronous clear
 or a quasi-static bus read after an acknowledged window, each named in the
-RTL. The figures below come from the controller and flow benches (``signoff
-sim``, run at tt before the ``make check`` run).
+RTL. The figures below come from ``make rtl`` and ``make flow`` of this
+revision.
 
 =========================  ===============================
 Figure                     Value
@@ -485,10 +533,12 @@ Area (um²)                 8810
 Longest calibration        1748 cycles (testbench)
 =========================  ===============================
 
-12.6 Co-simulation
+12.7 Co-simulation
 ------------------
 
-The controller's RTL was run in Icarus inside ngspice (d_cosim), driving the
+This run was made with the previous divider and controller, which read
+growth from one divided edge, and was not run again for this revision. The
+controller's RTL was run in Icarus inside ngspice (d_cosim), driving the
 filter on the extracted core at tt, with the transistor divider's output
 fed back and a window of 8 reference cycles (``make cosim``). The table
 gives the run's figures, from ``doc/tables/cosim.rst``. The threshold test

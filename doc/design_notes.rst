@@ -584,3 +584,44 @@ The map was fitted again, on the four locked corners alone, and became
 sign-off corner and crossing, with Q_enh from 29.2 to 34.2 at the chosen
 code (``doc/tables/cal_map.rst``), the six crossings among the records it
 was not fitted on.
+
+36 A rounded cycle count in the divider bench
+=============================================
+
+The first clean-clone run of this revision failed ``divider_ok_2p9`` at
+every corner but tt and ``crossing_divider_ok_2p9`` at every crossing,
+although every divided period spanned 16.000 input cycles to within 0.005.
+The bench counts the input cycles between the first and the last divided
+edge as the mean of a crossing flag times the number of samples, which at
+4 ps steps came out a rounding short of 96 and failed the exact comparison
+with 16 times the periods. The comparison now allows half a cycle, less than
+the one cycle by which a wrong division would miss it.
+
+37 CI time
+==========
+
+The clean-clone run of ``.ci/run`` took 349 CPU-minutes and 52 minutes of
+wall time on 8 cores, while other runs of the same machine took part of it,
+against a budget of 200 CPU-minutes and 35 minutes. The steps below were cut
+before it, each with a comparison where the figure could move.
+
+- The ring bench and the calibrate bench's ring-down run at 4 ps instead of
+  2 ps, the most that the ring settings test allows. At tt the decay moved
+  from 22.63 to 22.61 dB at the recorded code and from 19.89 to 19.87 dB at
+  the next one.
+- The strong bench runs at 4 ps instead of 2 ps (note 35).
+- The detection transients run at 8 ps instead of 4 ps (note 35), and the
+  record searches three settings from just below the AC threshold, where
+  the first batch found the boundary at eight of the ten corners.
+- The divider bench holds its tone through each run at 4 ps, since the
+  decaying-tone sensitivity is no longer judged, which cut it from about
+  2 minutes to 40 s a corner.
+- The three configurations run at once, so one configuration's long
+  benches no longer leave cores idle.
+
+The table of CPU minutes by bench (``doc/tables/cpu_minutes.rst``,
+``make cpu-table``) points at what is left. The cal_confirm bench, whose
+two whole-filter detection transients of 255 ns take about 8.5
+CPU-minutes a corner, leads it, then the ring bench with its 20 mismatch
+samples at ff_cold and the divider, iip3 and strong benches. The budget
+stays open in ``signoff/pending``.

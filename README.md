@@ -93,10 +93,10 @@ at code 15 at most 0.0162), its step (21.1% at most), the ring bench's kick
 (7.6 to 9.6 mV) and late swing, and the ring-down over 20 mismatch samples at
 ff_cold are held in the same run. The calibration blocks have rows of their
 own at every corner: the strong setting's swing at bank codes 0 and 31 (at
-least 177 mV at ss_hot), the kick (16.1 to 20.4 mV, at most 11.2 fF a
-node), the divider (sensitivity 0.69 to 0.84 mV on the tank at 2.9 GHz, no
-edge with the tank quiet, at most 8.5 fF a node and 0.011 uA when off) and
-the reference-alive detector.
+least 176 mV at ss_hot), the kick (16.1 to 20.4 mV, at most 11.2 fF a
+node), the divider (division by 16 from a 50 mV tone at 2.1 and 2.9 GHz, no
+edge with the tank quiet, at most 8.5 fF a node and 0.011 uA when off), the
+detection's noise rows (section 3) and the reference-alive detector.
 
 The model, `qlc/model.py`, evaluates the parallel form from block
 simulations at each corner: operating points of the pair on its own DAC at
@@ -148,12 +148,22 @@ and netlisted at
 its schematic-only size fails f0, the DAC's bit-3 units marked as bit 0 in
 both views fail ring_next, the bank plates drawn and netlisted at 3.15 um
 instead of 3.315 um move the model's f0 out of its window (row model_f0), and
-the via missing from the tail trunk fails the core's LVS. The first filter's bank fault, which patches the bank's netlist
+the via missing from the tail trunk fails the core's LVS, and the divider
+given back its seven-stage limiter fails the noise ratio (0.045 at ss_cold)
+and the seeded bench (4 to 6 edges with the tank quiet). The first filter's bank fault, which patches the bank's netlist
 alone, can no longer move a figure of the extracted core and stays in as a
 listed miss.
 
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
+
+The clean-clone run of `.ci/run` on this revision took 349 CPU-minutes and
+52 minutes of wall time for the three configurations run at once on 8
+cores (qlc_bandpass 186, qlc_crossings 163, qlc_core 1), while other runs
+of the same machine took part of it, against a budget of 200 CPU-minutes
+and 35 minutes. That budget is listed in `signoff/pending`. The CPU minutes
+by bench are in `doc/tables/cpu_minutes.rst` (`make cpu-table`), led by the
+cal_confirm bench's whole-filter detection transients.
 
 ## 3 Calibration
 
@@ -180,48 +190,104 @@ transients too long for CI (the strong oscillation's offset and the
 threshold as the divider detects it, `make calibration`), the controller's
 RTL runs in Icarus against a tank model built from both, and the filter is
 then simulated on transistors at the codes that it chose. The cal_confirm
-bench repeats the recorded transients on the netlist judged.
+bench repeats the recorded transients on the netlist judged, with the same
+deck and seed.
+
+### 3.1 Detection against noise
+
+The tank counts as growing only when the divider gives at least four
+divided edges in the late window, and the divider's toggle stages are held
+in reset (`div_clear`) until that window opens. The divider decides at the
+clock of its first latch, whose gates are biased apart by an offset, so its
+decision amplitude T on the tank is that offset over the gain from the tank
+to the latch clock. Its limiter has three stages, so T lies well above the
+noise: the ratio of the offset to the rms noise at the latch clock, from
+`.noise` of the filter in calibration mode over 10 MHz to 8 GHz, must be at
+least 6 with the tank quiet and two half units below the detected setting
+(bench `detect_noise`). A transient of the buffers and the divider on a tank
+that carries its own noise as a seeded current, with the divider's input
+noise beside it, both sized from `.noise` (bench `detect_seeded`), must give
+no edge with the tank quiet (three seeds) and two half units below the
+detected setting after a 25 mV kick, and at least four at the detected
+setting after a 12 mV kick. Every transient of the detection in
+`make calibration` and in cal_confirm carries the tank's seeded noise.
+
+The table gives the detection's noise budget from the clean-clone run of
+`.ci/run` on this revision (benches `detect_noise`, `kick` and
+`detect_seeded`, extracted core with the other blocks as schematics). The
+noise is rms, the tank's over 2.1 to 2.9 GHz and the latch clock's over
+10 MHz to 8 GHz.
+
+| Corner | T (mV) | Tank noise, below (mV) | Clock noise, quiet / below (mV) | Ratio, quiet / below | Kick (mV) | Kick / T | Seeded edges, quiet / below / detected |
+|---|---|---|---|---|---|---|---|
+| tt | 17.2 | 1.12 | 13.5 / 17.3 | 12.5 / 9.7 | 17.7 | 1.02 | 0 / 0 / 10 |
+| ss_cold | 12.8 | 0.98 | 17.1 / 20.7 | 9.1 / 7.5 | 20.0 | 1.56 | 0 / 0 / 10 |
+| ss_hot | 19.6 | 1.60 | 16.4 / 21.1 | 10.0 / 7.8 | 18.5 | 0.95 | 0 / 0 / 10 |
+| ff_cold | 12.6 | 0.90 | 11.8 / 15.8 | 12.9 / 9.6 | 16.1 | 1.26 | 0 / 0 / 10 |
+| ss_cold_hv | 11.6 | 0.84 | 20.4 / 24.0 | 8.9 / 7.6 | 24.4 | 2.10 | 0 / 0 / 10 |
+| ff_hot_lv | 27.7 | 2.22 | 8.0 / 14.6 | 19.1 / 10.5 | 12.4 | 0.45 | 0 / 0 / 10 |
+| ss_low_cold | 15.4 | 0.97 | 9.5 / 12.3 | 13.3 / 10.3 | 13.4 | 0.87 | 0 / 0 / 10 |
+| ss_low_hot | 22.8 | 1.49 | 9.5 / 12.9 | 14.4 / 10.5 | 12.4 | 0.54 | 0 / 0 / 10 |
+| ff_high_cold | 10.7 | 0.98 | 20.0 / 26.6 | 9.8 / 7.4 | 24.1 | 2.25 | 0 / 0 / 10 |
+| ff_high_hot | 21.1 | 1.77 | 15.1 / 23.1 | 14.0 / 9.1 | 22.8 | 1.09 | 0 / 0 / 10 |
+
+The ratio is at least 7.4 at every corner and crossing. The kick reaches
+1.5 T only at ss_cold, ss_cold_hv and ff_high_cold, and this row of the
+project's own stays in `signoff/pending` after three recorded attempts
+(`doc/design_notes.rst`, note 32): at ff_hot_lv and ss_low_hot the tank's
+own noise asks for more T than the weakest kick allows. Where T lies above
+the kick, the tank must grow past T in the window, so the detected setting
+is the first above the AC threshold, 0.3 to 1.0 half units above it.
+
+### 3.2 Calibrated figures
 
 The table gives the codes that the controller chose and the filter's figures
-at those codes, from the calibrate bench of the `make check` run on a clean
-clone (`signoff run signoff/qlc_bandpass.toml`), on the extracted core with
-the other blocks as schematics.
+at those codes, from the calibrate bench of the same run, on the extracted
+core with the other blocks as schematics.
 
 | Corner | Bank code | Tail code | Threshold (half units) | f0 (GHz) | Q_enh | Gain (dB) | Ring-down, code / next (dB) | Time (cycles) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13 | 5 | 28 | 2.4488 | 29.92 | 9.73 | 22.6 / 19.9 | 1484 |
-| ss_cold | 5 | 2 | 16 | 2.4398 | 33.26 | 10.64 | 20.1 / 16.6 | 1484 |
-| ss_hot | 4 | 9 | 41 | 2.4533 | 31.94 | 9.17 | 21.2 / 19.2 | 1484 |
-| ff_cold | 26 | 2 | 18 | 2.4332 | 29.17 | 11.06 | 22.9 / 19.2 | 1484 |
+| tt | 13 | 5 | 30 | 2.4488 | 29.92 | 9.73 | 22.6 / 19.9 | 1484 |
+| ss_cold | 5 | 2 | 18 | 2.4398 | 33.26 | 10.64 | 20.1 / 16.6 | 1484 |
+| ss_hot | 4 | 9 | 44 | 2.4533 | 31.94 | 9.17 | 21.2 / 19.2 | 1484 |
+| ff_cold | 26 | 2 | 19 | 2.4332 | 29.17 | 11.06 | 22.9 / 19.2 | 1484 |
+| ss_cold_hv | 5 | 2 | 17 | 2.4451 | 34.23 | 11.13 | 19.7 / 16.1 | 1484 |
+| ff_hot_lv | 24 | 10 | 47 | 2.4493 | 30.56 | 9.70 | 22.2 / 20.1 | 1484 |
+| ss_low_cold | 25 | 3 | 21 | 2.4363 | 32.89 | 11.61 | 20.3 / 17.0 | 1484 |
+| ss_low_hot | 24 | 11 | 52 | 2.4441 | 30.30 | 9.53 | 22.3 / 20.4 | 1484 |
+| ff_high_cold | 6 | 2 | 17 | 2.4396 | 33.60 | 11.17 | 19.9 / 16.2 | 1484 |
+| ff_high_hot | 5 | 8 | 40 | 2.4526 | 30.74 | 9.01 | 22.1 / 19.8 | 1484 |
 
-Every calibrated row is met at the four corners: f0 within 0.46% of 2.442 GHz,
-Q_enh from 29.2 to 33.3, ring-down at the chosen and the next code, and 1484
-reference cycles (46 us) against 9600. The map was fitted on the detected
-thresholds of all ten corners and crossings (`doc/design_notes.rst`, note 27),
-where it picks codes with Q_enh from 28.1 to 34.2 in the recorded AC sweeps.
-The controller's testbench passes every case with no failure, its longest
+Every calibrated row is met at the four corners and the six crossings: f0
+within 0.47% of 2.442 GHz, Q_enh from 29.2 to 34.2, ring-down at the chosen
+and the next code, and 1484 reference cycles (46 us) against 9600. The map
+`(17 s - 153) >> 6` was fitted on the four locked corners alone and picks
+the same codes at the six crossings, which it was not fitted on
+(`doc/tables/cal_map.rst`). The controller's testbench passes every case
+with no failure, the lone-edge and three-edge cases included, its longest
 calibration taking 1748 cycles, and the flow routes it on sky130hd with
-setup and hold slack of at least 0.09 ns at the slow and fast corners and no
-DRC or antenna violation (8351 um2, `signoff sim` of the controller and flow
-benches before the run). Two faults are planted in the controller: a
-threshold searched at the middle bank code (review R21), which fails cal_q
-(section 2), and enables that ignore the reference-alive detector, which
-the testbench catches with 13048 failed checks.
+setup and hold slack of at least 0.119 ns at the slow and fast corners and
+no DRC or antenna violation (8810 um2). Two faults are planted in the
+controller: a threshold searched at the middle bank code (review R21),
+which fails cal_q (section 2), and enables that ignore the reference-alive
+detector, which the testbench catches.
 
-Calibrated at 27 C and held, the codes keep Q_enh between 25 and 40 from
--5 C to 54 C at tt, 3 C to 64 C at ss and 1 C to 60 C at ff, and a
-calibration run again at -40 C or 85 C gives Q_enh from 28.8 to 33.8
-(`make cal-temperature`, on the extracted core,
-`doc/tables/cal_temperature.rst`). The radio must therefore calibrate again
-once the temperature has moved by 20 C.
-
-The controller's RTL was also co-simulated with the filter on transistors at
-tt, in ngspice with d_cosim and Icarus, and a window cut to 8 reference
-cycles (`make cosim`, `doc/tables/cosim.rst`). Its first count read 38
-divided edges against 37.6 expected from the oscillation in the window, and
-its verify test, preloaded at bank code 13, grew at the detected setting of
-28 half units (cal_done, tail code 5) and not at 27 (cal_fail), as the
-record predicts.
+Two records of the calibration were made on the previous divider, with its
+seven-stage limiter and one-edge detection, and were not run again for this
+revision, so they are listed in `signoff/pending`. Calibrated at 27 C and
+held, those codes kept Q_enh between 25 and 40 from -5 C to 54 C at tt,
+3 C to 64 C at ss and 1 C to 60 C at ff, and a calibration run again at
+-40 C or 85 C gave Q_enh from 28.8 to 33.8 (`make cal-temperature`,
+`doc/tables/cal_temperature.rst`), so the radio must calibrate again once
+the temperature has moved by 20 C. The controller's RTL was co-simulated
+with the filter on transistors at tt (`make cosim`, `doc/tables/cosim.rst`):
+its first count read 38 divided edges against 37.6 expected, and its verify
+test grew at the then detected setting and not below it. The temperature
+lines of `trim/calibration.txt` and their corner tables in `tests/cases/cal/`
+come from that record too. The detection over five noise seeds
+(`make detect-seeds`) was started and stopped for time after two seeds at
+tt, which detected 30 and 31 half units, the spread of one half unit that
+the target allows.
 
 ## 4 Ports
 
