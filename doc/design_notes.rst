@@ -600,9 +600,9 @@ the one cycle by which a wrong division would miss it.
 37 CI time
 ==========
 
-The clean-clone run of ``.ci/run`` took 349 CPU-minutes and 52 minutes of
-wall time on 8 cores, while other runs of the same machine took part of it,
-against a budget of 200 CPU-minutes and 35 minutes. The steps below were cut
+The clean-clone run of ``.ci/run`` took 341 CPU-minutes and 51 minutes of
+wall time on 8 cores for its three configurations, against a budget of 200
+CPU-minutes and 35 minutes. The steps below were cut
 before it, each with a comparison where the figure could move.
 
 - The ring bench and the calibrate bench's ring-down run at 4 ps instead of
@@ -621,7 +621,7 @@ before it, each with a comparison where the figure could move.
 
 The table of CPU minutes by bench (``doc/tables/cpu_minutes.rst``,
 ``make cpu-table``) points at what is left. The cal_confirm bench, whose
-two whole-filter detection transients of 255 ns take about 8.5
-CPU-minutes a corner, leads it, then the ring bench with its 20 mismatch
+whole-filter strong and detection transients took 14 CPU-minutes a corner
+in that run, leads it, then the ring bench with its 20 mismatch
 samples at ff_cold and the divider, iip3 and strong benches. The budget
 stays open in ``signoff/pending``.

@@ -157,11 +157,11 @@ listed miss.
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
 
-The clean-clone run of `.ci/run` on this revision took 349 CPU-minutes and
-52 minutes of wall time for the three configurations run at once on 8
-cores (qlc_bandpass 186, qlc_crossings 163, qlc_core 1), while other runs
-of the same machine took part of it, against a budget of 200 CPU-minutes
-and 35 minutes. That budget is listed in `signoff/pending`. The CPU minutes
+The clean-clone run of `.ci/run` on this revision took 341 CPU-minutes and
+51 minutes of wall time for the three configurations run at once on 8
+cores (qlc_bandpass 182, qlc_crossings 159, qlc_core 1), and 51 minutes and
+343 CPU-minutes in all, against a budget of 200 CPU-minutes and 35
+minutes. That budget is listed in `signoff/pending`. The CPU minutes
 by bench are in `doc/tables/cpu_minutes.rst` (`make cpu-table`), led by the
 cal_confirm bench's whole-filter detection transients.
 
