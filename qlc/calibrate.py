@@ -537,7 +537,7 @@ def seeds():
     record = recorded_corner(corner)
     found = {}
     for seed in SEEDS:
-        detected, tests = detection(folder, record["fcode"], record["ac"], vdd, seed=seed,
+        detected, _ = detection(folder, record["fcode"], record["ac"], vdd, seed=seed,
                                     first=record["detected"] - 1)
         found[seed] = detected
         print(f"detected_seed{seed} = {detected}", flush=True)
