@@ -19,7 +19,9 @@ v_two_n  mid_n  0      sin(0  {-tone / 2} 2.452g)
 
 .control
 option num_threads=1
-tran 4p 100n 0 4p
+* 8 ps steps: against 4 ps at tt IIP3 moved from -18.80 to -18.73 dBm
+* (design notes, CI time).
+tran 8p 100n 0 8p
 linearize
 let output = v(outp) - v(outn)
 let source = v(inp) - v(inn)

@@ -15,7 +15,9 @@ v_stop_n    mid_n  0      sin(0  -5m  2.142g)
 
 .control
 option num_threads=1
-tran 4p 50n 0 4p
+* 8 ps steps: against 4 ps at tt the rejection moved from 17.79 to 17.80 dB
+* (design notes, CI time).
+tran 8p 50n 0 8p
 linearize
 let output = v(outp) - v(outn)
 let source = v(inp) - v(inn)

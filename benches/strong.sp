@@ -22,9 +22,10 @@ foreach bank 0 31
     alterparam fcode_run = $bank
     alterparam qcode_run = 15
     reset
-* The run ends off its 4 ps grid, because on the grid ngspice 45 stopped
-* at the last point with a collapsed step.
-    tran 4p 40.21n 0 4p
+* 8 ps steps: against 4 ps at tt the swing moved by 0.5% and the growth by
+* 0.001 dB (design notes, CI time). The run ends off its step grid, because
+* on the grid ngspice 45 stopped at the last point with a collapsed step.
+    tran 8p 40.203n 0 8p
     let tank = v(xdut.tankp) - v(xdut.tankn)
 
 * swing in two late windows, and the period from the last rising crossings

@@ -15,7 +15,7 @@ import numpy as np
 
 from qlc import logic, ringdown
 from qlc.qextract import ExtractionError, extract, read_wrdata
-from qlc.runs import record_cpu
+from qlc.runs import RunError, processes, record_cpu
 from qlc.trim import BANK_MAX, F_TARGET, Q_TARGET, ROOT, TAIL_MAX, Spice, TrimError, config_corners, deck, recorded, signoff_sim
 from qlc.wrdata import DataError, read_table
 
@@ -33,11 +33,13 @@ NEAR_BANDS   = ((0.90, 1.06), (0.975, 1.005))
 WORKERS      = 3             # ngspice processes a corner runs at once for its transients
 DETECTION_BELOW = 1          # first detection setting below the AC threshold, half units
 STRONG_STEP  = "4p"
-DETECT_STEP  = "8p"          # checked against 4 ps, design notes
-NOISE_HOLD   = 80e-12        # sample time of the seeded noise sources
+DETECT_STEP  = "8p"          # checked against 4 and 16 ps, design notes 35 and 38
+NOISE_HOLD   = 80e-12        # sample time of the seeded bench's held noise sources
 NOISE_SEED   = 11            # the detection's own seed, the same in the record and its repeat
 SEEDS        = (11, 12, 13, 14, 15)
 NOISE_BAND   = (2.2e9, 2.7e9)
+TONE_SPACING = 1e6           # a quarter of 1 / (255 ns), so the noise does not repeat within a test;
+                             # a tank half a unit from threshold spans about three tones
 ABOVE_RANGE  = SETTING_MAX + 1.0    # threshold of a bank code whose tank never grows
 
 
@@ -296,18 +298,32 @@ def hold_sigma(density, frequency=0.0, hold=NOISE_HOLD):
     return float(np.sqrt(density / (2.0 * hold)) / np.sinc(frequency * hold))
 
 
+def noise_tones(density, seed, band=NOISE_BAND, spacing=TONE_SPACING):
+    """The tank's noise current as a seeded sum of sines, one current source a tone.
+
+    A Gaussian noise of one-sided density S (A²/Hz) is the sum over tones f_k
+    spaced by df of a_k cos(2 pi f_k t) + b_k sin(2 pi f_k t), with a_k and b_k
+    drawn from N(0, S df), so that each tone carries S df on average. A sine
+    source sets no breakpoint, so the transient keeps its trapezoidal steps.
+    """
+    rng = np.random.default_rng(seed)
+    first, last = int(np.ceil(band[0] / spacing)), int(np.floor(band[1] / spacing))
+    frequency = np.arange(first, last + 1) * spacing
+    a, b = rng.normal(0.0, np.sqrt(density * spacing), (2, frequency.size))
+    amplitude, phase = np.hypot(a, b), np.degrees(np.arctan2(a, b))
+    return "".join(f"i_noise{k}  xdut.tankp  xdut.tankn  sin(0 {amplitude[k]:.6g} {frequency[k]:.10g} 0 0 {phase[k]:.5f})\n"
+                   for k in range(frequency.size))
+
+
 def growth_edges(folder, fcode, half_units, vdd, seed=NOISE_SEED):
     """The controller's test on transistors with the tank's noise: a kick, the toggle
     stages released as the late window opens, and the divided edges counted in it."""
     start, end = late_window()
     setting = Setting(half_units)
-    sigma = hold_sigma(tank_noise_density(folder, fcode, setting) ** 2, F_TARGET)
     noise = (f".param clear_run = 1  clear_until = {KICK_AT + start:.6g}\n"
-             f"v_tank_noise  tank_noise  0  dc 0  trrandom(2 {NOISE_HOLD:.6g} 0 {sigma:.6g} 0)\n"
-             "g_tank_noise  xdut.tankp  xdut.tankn  tank_noise  0  1\n")
+             + noise_tones(tank_noise_density(folder, fcode, setting) ** 2, seed))
     time, _, clock = transient_deck(folder, f"detect_f{fcode}_s{half_units}_seed{seed}", fcode, setting,
-                                    f"{KICK_AT + end + GRID_OFFSET:.6g}", DETECT_STEP, divider=True, extra=noise,
-                                    control=f"setseed {seed}\n")
+                                    f"{KICK_AT + end + GRID_OFFSET:.6g}", DETECT_STEP, divider=True, extra=noise)
     return rising_edges(time, clock, (KICK_AT + start, KICK_AT + end), vdd / 2)
 
 
@@ -444,7 +460,7 @@ def confirm():
         f_ac = tank.sweep(final, strong_setting()).f0_hz
     finally:
         tank.close()
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(processes(3)) as pool:
         offset = pool.submit(strong_offset, folder, final, f_ac)
         at_detected = pool.submit(growth_edges, folder, final, record["detected"], vdd)
         below = pool.submit(growth_edges, folder, final, record["detected"] - 1, vdd)
@@ -758,6 +774,7 @@ if __name__ == "__main__":
     record_cpu()
     try:
         sys.exit(main(sys.argv[1:]))
-    except (CalibrationError, TrimError, ExtractionError, ringdown.RingError, DataError, KeyError, OSError) as error:
+    except (CalibrationError, TrimError, ExtractionError, ringdown.RingError, DataError, RunError, KeyError,
+            OSError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         sys.exit(1)

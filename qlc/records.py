@@ -9,6 +9,7 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -440,9 +441,16 @@ def seeds(places, jobs):
     """The whole detection, with the tank's noise, repeated over the seeds at each (config, corner)."""
     cells = [["corner", *(f"seed {seed}" for seed in calibrate.SEEDS), "spread"]]
     commands = []
-    for config, corner in places:
-        figures, _, command = simulate(config, ["cal_seeds"], f"record_seeds_{corner}", "--corner", corner,
-                                       "--samples", "0", "-j", str(jobs))
+
+    def run(place):
+        config, corner = place
+        return simulate(config, ["cal_seeds"], f"record_seeds_{corner}", "--corner", corner,
+                        "--samples", "0", "-j", str(jobs))
+
+    # The places share no folder, so they run side by side.
+    with ThreadPoolExecutor(len(places)) as pool:
+        runs = list(pool.map(run, places))
+    for (config, corner), (figures, _, command) in zip(places, runs):
         commands.append(command)
         found = figures.get(("cal_seeds", corner))
         if not isinstance(found, dict) or "detected_spread" not in found:

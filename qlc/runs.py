@@ -16,6 +16,14 @@ TIMES   = BUILD / "ci" / "times.txt"
 TABLE   = ROOT / "doc" / "tables" / "cpu_minutes.rst"
 CPU_LOG = "cpu_seconds.txt"
 
+# The cores are shared out among the configurations that run at once in
+# proportion to their CPU minutes, from the single-bench runs at tt of the
+# design notes (note 38), so that no more ngspice processes run than there
+# are cores. More of them than cores made the same benches take up to half
+# as much CPU time again.
+WEIGHTS   = {"qlc_bandpass": 118, "qlc_crossings": 106, "qlc_core": 1}
+PROCESSES = "QLC_PROCESSES"    # ngspice processes one bench may run at once
+
 
 class RunError(Exception):
     pass
@@ -44,21 +52,44 @@ def record_cpu():
     atexit.register(write)
 
 
+def processes(default):
+    """ngspice processes that one bench runs at once: one where a sign-off run
+    shares the cores out (PROCESSES), else the bench's own default."""
+    value = os.environ.get(PROCESSES)
+    if value is None:
+        return default
+    if not value.isdigit() or int(value) < 1:
+        raise RunError(f"{PROCESSES}={value!r} is not a count of processes")
+    return int(value)
+
+
 # ---------------------------------------------------------------- configurations
 
-def run_all(configs, cores):
-    """Every configuration at once, each given every core, with its wall and CPU time.
+def shares(names, cores):
+    """Cores for each configuration, in proportion to its weight, one at least."""
+    missing = [name for name in names if name not in WEIGHTS]
+    if missing:
+        raise RunError(f"no weight for {', '.join(missing)} in qlc/runs.py")
+    total = sum(WEIGHTS[name] for name in names)
+    return {name: max(1, round(cores * WEIGHTS[name] / total)) for name in names}
 
-    One configuration's long benches leave cores idle near its end, which the
-    others fill. Each output is printed whole once its run has ended.
+
+def run_all(configs, cores):
+    """Every configuration at once, on its share of the cores, with its wall and CPU time.
+
+    Each sign-off run is allowed its share of jobs and each bench one ngspice
+    process, so the runs together keep every core busy without crowding them.
+    Each output is printed whole once its run has ended.
     """
     BUILD.joinpath("ci").mkdir(parents=True, exist_ok=True)
+    jobs = shares([Path(config).stem for config in configs], cores)
+    environment = dict(os.environ, **{PROCESSES: "1"})
     started = time.monotonic()
     running = {}
     for config in configs:
         log = open(BUILD / "ci" / f"{Path(config).stem}.log", "w")
-        process = subprocess.Popen(["signoff", "run", "-j", str(cores), config], cwd=ROOT,
-                                   stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["signoff", "run", "-j", str(jobs[Path(config).stem]), config], cwd=ROOT,
+                                   stdout=log, stderr=subprocess.STDOUT, env=environment)
         running[process.pid] = (config, log, time.monotonic())
 
     results = {}
@@ -75,7 +106,8 @@ def run_all(configs, cores):
     for config in configs:
         code, wall, cpu = results[config]
         print((BUILD / "ci" / f"{Path(config).stem}.log").read_text(), end="", flush=True)
-        lines.append(f"{Path(config).stem:<16} exit {code}  wall {wall / 60:6.1f} min  cpu {cpu / 60:6.1f} min")
+        lines.append(f"{Path(config).stem:<16} exit {code}  wall {wall / 60:6.1f} min  cpu {cpu / 60:6.1f} min"
+                     f"  on {jobs[Path(config).stem]} cores")
     wall = time.monotonic() - started
     cpu = sum(value[2] for value in results.values())
     lines.append(f"{'all':<16} {'':>6}  wall {wall / 60:6.1f} min  cpu {cpu / 60:6.1f} min  on {cores} cores")

@@ -13,7 +13,7 @@ from qlc.calibrate import (CalibrationError, NOISE_HOLD, Setting, Tank, batch, c
                            late_window, recorded_corner, rising_edges)
 from qlc.detect import BELOW, CHAIN_BAND, band_rms
 from qlc.qextract import ExtractionError
-from qlc.runs import record_cpu
+from qlc.runs import RunError, processes, record_cpu
 from qlc.trim import TrimError
 from qlc.wrdata import DataError, read_table
 
@@ -36,11 +36,12 @@ WORKERS        = 2
 
 # Every trrandom sample is a breakpoint, after which ngspice takes a
 # backward-Euler step that damps the tank like a conductance, in proportion to
-# the step squared over the sample step. At 80 ps samples and 5 ps steps it moves
-# a growing tank's 1/Q by about 5e-5 (4e-4 at 40 ps and 10 ps), and halving the
-# step changes no edge count.
+# the step squared over the sample step. At 80 ps samples it moves a growing
+# tank's 1/Q by about 5e-5 at 5 ps steps and 1.3e-4 at 8 ps, the detection's own
+# step. Against 5 ps, 8 ps changed no edge count at tt and ss_low_hot (design
+# notes, CI time).
 HOLD           = NOISE_HOLD
-MAX_STEP       = "5p"
+MAX_STEP       = "8p"
 
 # The followers' input conductance is negative far above f0, so with the
 # centre tap straight on vdd the tank's common mode rings near 18 GHz with
@@ -382,12 +383,12 @@ def bench():
     settings = {"quiet": Setting(0), "below": Setting(detected - BELOW), "detected": Setting(detected)}
 
     # The filter and the divider alone share no process, so they run side by side.
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(processes(WORKERS)) as pool:
         filters = pool.submit(filter_figures, folder, record["fcode"], settings)
         divider = pool.submit(divider_figures, folder)
         filters, divider = filters.result(), divider.result()
     runs, densities = plan(filters, divider)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(processes(WORKERS)) as pool:
         results = dict(zip((run.name for run in runs), pool.map(lambda run: transient(folder, run, vdd), runs)))
 
     quiet = [results[f"seeded_quiet_{index}"] for index in (1, 2, 3)]
@@ -422,6 +423,6 @@ if __name__ == "__main__":
     record_cpu()
     try:
         sys.exit(bench())
-    except (CalibrationError, TrimError, ExtractionError, DataError, KeyError, OSError) as error:
+    except (CalibrationError, TrimError, ExtractionError, DataError, RunError, KeyError, OSError) as error:
         print(f"seeded: {error}", file=sys.stderr)
         sys.exit(1)

@@ -65,3 +65,35 @@ def test_missing_report_fails(tmp_path):
     folder_with_times(tmp_path / "qlc_core" / "spec" / "reach" / "tt", [0, 5])
     with pytest.raises(runs.RunError):
         runs.cpu_table([tmp_path / "qlc_core"])
+
+
+# ---------------------------------------------------------------- cores
+
+def test_cores_follow_the_weights_with_one_at_least():
+    found = runs.shares(["qlc_bandpass", "qlc_crossings", "qlc_core"], 8)
+    assert found["qlc_core"] == 1
+    assert found["qlc_bandpass"] + found["qlc_crossings"] == 8
+    assert found["qlc_bandpass"] >= found["qlc_crossings"]
+
+
+def test_two_cores_give_each_configuration_one():
+    assert set(runs.shares(["qlc_bandpass", "qlc_crossings", "qlc_core"], 2).values()) == {1}
+
+
+def test_configuration_without_a_weight_fails():
+    with pytest.raises(runs.RunError):
+        runs.shares(["qlc_bandpass", "nokit_filter"], 8)
+
+
+def test_processes_default_and_shared(monkeypatch):
+    monkeypatch.delenv(runs.PROCESSES, raising=False)
+    assert runs.processes(3) == 3
+    monkeypatch.setenv(runs.PROCESSES, "1")
+    assert runs.processes(3) == 1
+
+
+@pytest.mark.parametrize("value", ["0", "two", "-1", ""])
+def test_processes_that_are_no_count_fail(monkeypatch, value):
+    monkeypatch.setenv(runs.PROCESSES, value)
+    with pytest.raises(runs.RunError):
+        runs.processes(3)
