@@ -200,8 +200,10 @@ and the test or run that covers it.
      - The calibrate bench (rows ``cal_fail``, ``cal_f0``, ``cal_q``,
        ``cal_ring_code``, ``cal_ring_next``) at every locked corner and
        crossing, and the planted fault ``cal_threshold_middle_bank``, which
-       must fail ``cal_q`` (at ss_cold it picks tail code 4, and at ss_hot
-       it ends in cal_fail, where the filter is judged at its pin codes).
+       failed ``cal_q`` (at ss_cold it picked tail code 4, and at ss_hot it
+       ended in cal_fail, where the filter is judged at its pin codes) and
+       is now aimed at ``controller_failures``, the testbench's 133 failed
+       checks, the shortest bench that catches it (design notes, note 38).
        The testbench's tables and its empty-window case.
    * - R22
      - A divider that needs 60 mV reads the large-signal threshold, 1 to 8
@@ -329,5 +331,8 @@ and the test or run that covers it.
      - The record and its repeat in CI would disagree.
      - minor
      - ``make calibration`` and the cal_confirm bench run the same deck, with
-       the same seed, through ``qlc.calibrate.growth_edges``.
+       the same seed, through ``qlc.calibrate.growth_edges``. The tank's
+       noise there is a seeded sum of 501 sine currents over 2.2 to 2.7 GHz
+       sized from ``.noise``, which sets no breakpoint (design notes,
+       note 38).
      - Row ``cal_record_match`` at every corner and crossing.

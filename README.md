@@ -140,10 +140,10 @@ every tail code at every corner and crossing is in
 
 The planted faults run in the same runs. The controller whose enables ignore
 the reference-alive detector fails controller_failures. The controller that
-searches the threshold at the middle bank code (review R21) picks tail code 4
-at ss_cold, where Q_enh is 50.3, and fails cal_q. At ss_hot it ends in
-cal_fail, and the calibrate bench then judges the filter at the pin codes
-that it falls back to (Q_enh 30.6). C_PC drawn
+searches the threshold at the middle bank code (review R21) fails the
+controller's testbench with 133 failed checks, the shortest bench that
+catches it; on the filter it picked tail code 4 at ss_cold, where Q_enh is
+50.3, and failed cal_q in the clean-clone runs before this revision. C_PC drawn
 and netlisted at
 its schematic-only size fails f0, the DAC's bit-3 units marked as bit 0 in
 both views fail ring_next, the bank plates drawn and netlisted at 3.15 um
@@ -210,7 +210,9 @@ noise beside it, both sized from `.noise` (bench `detect_seeded`), must give
 no edge with the tank quiet (three seeds) and two half units below the
 detected setting after a 25 mV kick, and at least four at the detected
 setting after a 12 mV kick. Every transient of the detection in
-`make calibration` and in cal_confirm carries the tank's seeded noise.
+`make calibration` and in cal_confirm carries the tank's noise as a seeded
+sum of 501 sine currents over 2.2 to 2.7 GHz, sized from `.noise`, which
+unlike a sampled source sets no breakpoint.
 
 The table gives the detection's noise budget from the clean-clone run of
 `.ci/run` on this revision (benches `detect_noise`, `kick` and
@@ -268,9 +270,9 @@ with no failure, the lone-edge and three-edge cases included, its longest
 calibration taking 1748 cycles, and the flow routes it on sky130hd with
 setup and hold slack of at least 0.119 ns at the slow and fast corners and
 no DRC or antenna violation (8810 um2). Two faults are planted in the
-controller: a threshold searched at the middle bank code (review R21),
-which fails cal_q (section 2), and enables that ignore the reference-alive
-detector, which the testbench catches.
+controller: a threshold searched at the middle bank code (review R21) and
+enables that ignore the reference-alive detector, both of which the
+testbench catches (section 2).
 
 Two records of the calibration were made on the previous divider, with its
 seven-stage limiter and one-edge detection, and were not run again for this
@@ -365,9 +367,10 @@ run's results into the datasheet, so it needs a `make check` run first.
 configuration and bench into `doc/tables/cpu_minutes.rst`. Each long target
 prints one line a corner as it finishes.
 
-`make check` runs the three sign-off configurations at once, each allowed
-every core, and prints the wall and CPU time of each when they end; `.ci/run`
-also prints those of the whole run.
+`make check` runs the three sign-off configurations at once, each on its
+share of the cores in proportion to its CPU time, with one ngspice process a
+bench, so no more processes run than there are cores. It prints the wall and
+CPU time of each when they end; `.ci/run` also prints those of the whole run.
 
 The project needs the sign-off command `signoff`, which is part of the
 machine image and holds every figure to the specification. Its last line is
