@@ -480,32 +480,32 @@ detected setting is the first above the AC threshold.
 ----------------
 
 A calibration holds Q_enh in its band only near the temperature at which it
-ran. The figures of this section were recorded on the previous divider,
-with its seven-stage limiter, and were not run again for this revision.
-The table gives Q_enh at the codes calibrated at 27 C for each process at
+ran. The table gives Q_enh at the codes calibrated at 27 C for each process at
 1.8 V, held at -40 C and 85 C, and the codes and figures of a calibration
-run again there. It comes from ``make cal-temperature`` (the calibrate bench
-of ``signoff/records/qlc_temperature.toml`` on the extracted core, with the
-transistor figures of its nine corners recorded by the same target), and is
-kept in ``doc/tables/cal_temperature.rst``.
+run again there. It comes from ``make cal-temperature`` of this revision (the
+calibrate bench of ``signoff/records/qlc_temperature.toml`` on the extracted
+core with the other blocks as schematics, with the transistor figures of its
+nine corners recorded by the same target, the detection carrying the tank's
+noise), and is kept in ``doc/tables/cal_temperature.rst``.
 
 =======  ========  ==========  ===========  ============  ===========
 Process  Temp (C)  27 C codes  Q_enh, held  Recalibrated  Q_enh again
 =======  ========  ==========  ===========  ============  ===========
 tt       -40       13/5        62.38        14/2          30.94
 tt       85        13/5        21.00        13/9          29.69
-ss       -40       5/5         74.97        5/2           33.80
+ss       -40       5/5         74.96        5/2           33.80
 ss       85        5/5         22.22        4/9           32.74
-ff       -40       25/6        68.56        26/2          28.77
-ff       85        25/6        21.48        25/10         30.86
+ff       -40       25/5        51.83        26/2          28.77
+ff       85        25/5        19.84        25/9          28.03
 =======  ========  ==========  ===========  ============  ===========
 
 Linear in 1/Q between the three points, Q_enh stays between 25 and 40 at
-the 27 C codes from -5 C to 54 C at tt, 3 C to 64 C at ss and 1 C to 60 C
-at ff, while f0 moves by less than 0.1%. A calibration must therefore be
-repeated once the temperature has moved by 20 C from the last one, which
-leaves a margin of at least 4 C at every process. Calibrated again at
--40 C and 85 C, Q_enh lies between 28.8 and 33.8 and f0 between 2.4322 and
+the 27 C codes from -5 C to 54 C at tt, 3 C to 64 C at ss and -17 C to 43 C
+at ff, where the calibration at 27 C picks tail code 5 with Q_enh 27.88, while
+f0 moves by less than 0.1%. A calibration must therefore be repeated once
+the temperature has moved by 15 C from the last one, which leaves a margin
+of 1 C at ff on the hot side and at least 9 C elsewhere. Calibrated again at
+-40 C and 85 C, Q_enh lies between 28.0 and 33.8 and f0 between 2.4322 and
 2.4563 GHz.
 
 12.6 Controller
@@ -536,23 +536,23 @@ Longest calibration        1748 cycles (testbench)
 12.7 Co-simulation
 ------------------
 
-This run was made with the previous divider and controller, which read
-growth from one divided edge, and was not run again for this revision. The
-controller's RTL was run in Icarus inside ngspice (d_cosim), driving the
-filter on the extracted core at tt, with the transistor divider's output
-fed back and a window of 8 reference cycles (``make cosim``). The table
-gives the run's figures, from ``doc/tables/cosim.rst``. The threshold test
-is entered by a preload of the controller's verify test at the recorded
-bank code, because the bank search before it would take microseconds of
-transistor time.
+The controller's RTL of this revision was run in Icarus inside ngspice
+(d_cosim), driving the filter on the extracted core at tt with the other
+blocks as schematics, with the transistor divider's output fed back and a
+window of 8 reference cycles (``make cosim``, noise-free). The table gives
+the run's figures, from ``doc/tables/cosim.rst``. The threshold test is
+entered by a preload of the controller's verify test at the recorded bank
+code, because the bank search before it would take microseconds of
+transistor time. The divider's toggles leave reset (``div_clear``) 187.9 ns
+after the kick, as the late window opens.
 
-====================================  ========================
+====================================  ===================================
 Figure                                Value
-====================================  ========================
-First count, bank code 16             38 (37.6 expected)
-Verify test at setting 28, code 13    grows, cal_done, tail 5
-Verify test at setting 27, code 13    no growth, cal_fail
-====================================  ========================
+====================================  ===================================
+First count, bank code 16             37 (37.6 expected)
+Verify test at setting 30, code 13    10 late edges, cal_done, tail 5
+Verify test at setting 29, code 13    no edge, cal_fail
+====================================  ===================================
 
 13 Layout
 =========

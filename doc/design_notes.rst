@@ -549,7 +549,8 @@ Four traps of ngspice 45 were met while sizing the seeded sources.
   before the transient.
 - A current source's ``trrandom`` beside a voltage source's ``trrandom``
   came out about a hundred times too small. Every seeded noise is a voltage
-  ``trrandom`` driving a transconductor.
+  ``trrandom`` driving a transconductor, except the detection's own tank
+  noise, which became a sum of sine currents (note 38).
 - Each sample of a ``trrandom`` source is a breakpoint, after which ngspice
   takes a backward-Euler step that damps the tank in proportion to the step
   squared over the sample time. The samples are held for 80 ps, which at
@@ -625,3 +626,91 @@ whole-filter strong and detection transients took 14 CPU-minutes a corner
 in that run, leads it, then the ring bench with its 20 mismatch
 samples at ff_cold and the divider, iip3 and strong benches. The budget
 stays open in ``signoff/pending``.
+
+38 CI time, a second attempt
+============================
+
+Each bench was run alone at tt with ``signoff sim`` on a machine running
+little else, and its CPU time read from the run: cal_confirm 582 s, ring
+42 s a sample, iip3 147 s, detect_seeded 136 s, calibrate 133 s, strong
+106 s, passband 69 s, trim 58 s and detect_noise 47 s the largest. Added up
+over the corners, samples and faults they come to about 255 CPU-minutes,
+against the 341 that the last clean-clone run took: the rest came from
+crowding. That run gave each of the three configurations every core, and
+cal_confirm and detect_seeded ran three and two ngspice processes a bench,
+so up to about thirty processes shared 8 cores. Copies of one 20 ns
+detection deck took 17.7 to 19.1 s of CPU each with four or eight at once
+and 21.6 to 24.2 s with sixteen. The steps below followed, each with a
+comparison where a figure could move. Every comparison ran with sign-off's
+own ngspice start-up file (``SPICE_USERINIT_DIR``, which sets
+``ngbehavior=hsa``): without it ngspice found another operating point of the
+divider and the buffers (a buffer tail of 0.254 V against 0.248 V at tt) and
+another outcome of the detection at tt, so the first comparisons, made
+without it, were run again.
+
+- ``make check`` gives each configuration a share of the cores in
+  proportion to its CPU time, 4, 4 and 1 on 8 cores, and every bench one
+  ngspice process (``QLC_PROCESSES``), so no more processes run than cores.
+- The rows of cal_confirm, calibrate and the detection come first in both
+  configurations, because sign-off started the benches in the order of the
+  first rows that read them, and the longest benches had started late.
+- The detection's tank noise is a seeded sum of 501 sine currents 1 MHz
+  apart over 2.2 to 2.7 GHz, each tone's two quadratures drawn from
+  N(0, S df) with S from the same ``.noise`` run as before. A ``trrandom``
+  sample is a breakpoint every 80 ps, and a sine sets none, so the 255 ns
+  test takes 31898 time points at 8 ps instead of 41477. A test drives an
+  RLC tank with the tones in ngspice and finds 0.977 of the mean square
+  that the tones and the tank's impedance give. ``make calibration``
+  recorded again with it and detected the same setting at every corner and
+  crossing as the record before it.
+- The detection stays at 8 ps. Without breakpoints a coarser step was
+  tried, at tt at the recorded bank code, with the same tones:
+
+  ===========  ======  =================================  =====
+  Setting      Step    Tank rms, 20-40 / 150-185 /        Edges
+                       200-255 ns (mV)
+  ===========  ======  =================================  =====
+  30           4 ps    13.42 / 15.70 / 15.99              10
+  30           8 ps    13.80 / 13.69 / 13.64              10
+  30           16 ps   15.02 / 11.62 / 10.77              0
+  29           8 ps    10.56 / 2.57 / 1.12                0
+  29           16 ps   11.70 / 0.73 / 1.25                0
+  ===========  ======  =================================  =====
+
+  At tt the detected setting lies where the tank barely grows, and each
+  doubling of the step damps it by about 1.6 dB over 200 ns at 4 to 8 ps,
+  about 1.2e-4 in 1/Q or a tenth of a half unit, and by twice that from 8
+  to 16 ps, which turned the detected setting into one that decays.
+- The strong bench runs at 8 ps: at tt the swing moved from 867.4 to
+  862.9 mV at bank code 0 and stayed at 570.9 mV at bank code 31, and the
+  growth stayed within 0.002 dB of zero; its frequency, which is no row,
+  moved by 0.09%. The cal_confirm bench's strong offset, which must repeat
+  the record to 0.05%, stays at 4 ps.
+- The iip3 and passband benches run at 8 ps: IIP3 moved from -18.80 to
+  -18.73 dBm and the rejection from 17.79 to 17.80 dB at tt.
+- The seeded bench runs at the detection's 8 ps instead of 5 ps. No edge
+  count moved at tt (0, 0, 0, 0 and 10) or at ss_low_hot (0, 0, 0, 0 and
+  10); the tank's rms two half units below the detected setting moved from
+  0.95 to 0.64 mV at tt and from 3.36 to 3.56 mV at ss_low_hot.
+- The planted controller that searches the threshold at the middle bank
+  code is aimed at the controller's testbench, which fails it with 130
+  failed checks, instead of the calibrate bench's cal_q row at four
+  corners.
+
+The clean-clone run of ``.ci/run`` on this revision took 271 CPU-minutes
+and 42.4 minutes of wall time on 8 cores for its configurations
+(qlc_bandpass 141.8 CPU-minutes on 4 cores, qlc_crossings 128.6 on 4,
+qlc_core 0.8 on 1), and 43 minutes and 274 CPU-minutes in all, against
+341 and 51 before. Every row, corner, mismatch sample, seed and fault ran,
+and every figure of the calibration and the detection repeated the last
+run's. The budget of 200 CPU-minutes and 35 minutes is still missed, and
+stays in ``signoff/pending``. The table of CPU minutes by bench now matches
+the measured time, since no core was crowded, and shows where it goes: the
+cal_confirm bench takes 111 of the 273 minutes, about 11 minutes a corner,
+of which its two 255 ns detection transients take about 7 (212 s each at
+tt on an idle core, against 255 s with the sampled noise), and the ring
+bench's 20 mismatch samples take 20. The bandpass configuration's faults,
+which sign-off starts only after its last row, add about 9 minutes of wall
+time in which few cores are busy. What is left to cut therefore lies in
+the detection transient itself, which the record and its repeat must share,
+and in how the faults are started, not in the step or the crowding.

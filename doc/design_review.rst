@@ -202,7 +202,7 @@ and the test or run that covers it.
        crossing, and the planted fault ``cal_threshold_middle_bank``, which
        failed ``cal_q`` (at ss_cold it picked tail code 4, and at ss_hot it
        ended in cal_fail, where the filter is judged at its pin codes) and
-       is now aimed at ``controller_failures``, the testbench's 133 failed
+       is now aimed at ``controller_failures``, the testbench's 130 failed
        checks, the shortest bench that catches it (design notes, note 38).
        The testbench's tables and its empty-window case.
    * - R22
@@ -285,11 +285,15 @@ and the test or run that covers it.
        drawn.
      - major
      - ``.ci/run`` prints the wall and CPU time of each configuration, the
-       configurations run at once, and the costliest benches were cut
-       (design notes).
+       configurations run at once on shares of the cores with one ngspice
+       process a bench, the longest benches start first, and the costliest
+       benches were cut, each with a comparison (design notes, notes 37
+       and 38).
      - The times that ``.ci/run`` prints and ``make cpu-table``
-       (``doc/tables/cpu_minutes.rst``). The budget of 200 CPU-minutes is
-       listed in ``signoff/pending`` while it is missed.
+       (``doc/tables/cpu_minutes.rst``): 341 CPU-minutes and 51 minutes,
+       then 271 and 42.4 on this revision. The budget of 200 CPU-minutes
+       and 35 minutes is listed in ``signoff/pending`` while it is
+       missed.
    * - R32
      - The map was fitted on the corners that then judged it.
      - minor

@@ -141,7 +141,7 @@ every tail code at every corner and crossing is in
 The planted faults run in the same runs. The controller whose enables ignore
 the reference-alive detector fails controller_failures. The controller that
 searches the threshold at the middle bank code (review R21) fails the
-controller's testbench with 133 failed checks, the shortest bench that
+controller's testbench with 130 failed checks in the clean-clone run, the shortest bench that
 catches it; on the filter it picked tail code 4 at ss_cold, where Q_enh is
 50.3, and failed cal_q in the clean-clone runs before this revision. C_PC drawn
 and netlisted at
@@ -157,13 +157,14 @@ listed miss.
 The rows still open, and every part of the specification not built yet,
 are listed in `signoff/pending`, which the sign-off run prints.
 
-The clean-clone run of `.ci/run` on this revision took 341 CPU-minutes and
-51 minutes of wall time for the three configurations run at once on 8
-cores (qlc_bandpass 182, qlc_crossings 159, qlc_core 1), and 51 minutes and
-343 CPU-minutes in all, against a budget of 200 CPU-minutes and 35
-minutes. That budget is listed in `signoff/pending`. The CPU minutes
+The clean-clone run of `.ci/run` on this revision took 271 CPU-minutes and
+42.4 minutes of wall time for the three configurations on 8 cores
+(qlc_bandpass 142 on 4 cores, qlc_crossings 129 on 4, qlc_core 1 on 1), and
+43 minutes and 274 CPU-minutes in all, against a budget of 200 CPU-minutes
+and 35 minutes. That budget is listed in `signoff/pending`. The CPU minutes
 by bench are in `doc/tables/cpu_minutes.rst` (`make cpu-table`), led by the
-cal_confirm bench's whole-filter detection transients.
+cal_confirm bench's whole-filter detection transients (111 minutes over the
+ten corners).
 
 ## 3 Calibration
 
@@ -274,22 +275,21 @@ controller: a threshold searched at the middle bank code (review R21) and
 enables that ignore the reference-alive detector, both of which the
 testbench catches (section 2).
 
-Two records of the calibration were made on the previous divider, with its
-seven-stage limiter and one-edge detection, and were not run again for this
-revision, so they are listed in `signoff/pending`. Calibrated at 27 C and
-held, those codes kept Q_enh between 25 and 40 from -5 C to 54 C at tt,
-3 C to 64 C at ss and 1 C to 60 C at ff, and a calibration run again at
--40 C or 85 C gave Q_enh from 28.8 to 33.8 (`make cal-temperature`,
+The records too long for CI were run again on this revision. Calibrated at
+27 C and held, the codes keep Q_enh between 25 and 40 from -5 C to 54 C at
+tt, 3 C to 64 C at ss and -17 C to 43 C at ff, and a calibration run again at
+-40 C or 85 C gives Q_enh from 28.0 to 33.8 (`make cal-temperature`,
 `doc/tables/cal_temperature.rst`), so the radio must calibrate again once
-the temperature has moved by 20 C. The controller's RTL was co-simulated
-with the filter on transistors at tt (`make cosim`, `doc/tables/cosim.rst`):
-its first count read 38 divided edges against 37.6 expected, and its verify
-test grew at the then detected setting and not below it. The temperature
-lines of `trim/calibration.txt` and their corner tables in `tests/cases/cal/`
-come from that record too. The detection over five noise seeds
-(`make detect-seeds`) was started and stopped for time after two seeds at
-tt, which detected 30 and 31 half units, the spread of one half unit that
-the target allows.
+the temperature has moved by 15 C. The temperature lines of
+`trim/calibration.txt` and their corner tables in `tests/cases/cal/` come
+from that record. The controller's RTL was co-simulated with the filter on
+transistors at tt (`make cosim`, `doc/tables/cosim.rst`, noise-free): its
+first count read 37 divided edges against 37.6 expected, and its verify
+test gave 10 divided edges in the late window at the detected setting 30
+and none at 29, as the record predicts. The detection over five noise seeds
+(`make detect-seeds`, `doc/tables/detect_seeds.rst`) detected 30 half units
+at tt and 17 at ss_cold_hv with every seed, a spread of 0 against the one
+half unit allowed.
 
 ## 4 Ports
 
