@@ -460,7 +460,7 @@ def confirm():
         f_ac = tank.sweep(final, strong_setting()).f0_hz
     finally:
         tank.close()
-    with ThreadPoolExecutor(processes(3)) as pool:
+    with ThreadPoolExecutor(processes(WORKERS)) as pool:
         offset = pool.submit(strong_offset, folder, final, f_ac)
         at_detected = pool.submit(growth_edges, folder, final, record["detected"], vdd)
         below = pool.submit(growth_edges, folder, final, record["detected"] - 1, vdd)
