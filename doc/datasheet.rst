@@ -191,10 +191,14 @@ kick stays below 20 mV and the late tank swing below 20 mV, and over 20
 mismatch samples at ff_cold every sample rings down at the recorded and the
 next code. The model's own f0 at the recorded codes lies in the 1% window.
 
-The six crossings of the corner ranges (``signoff/qlc_crossings.toml``) meet
-every row at their own recorded codes, with Q from 30.0 to 33.9, gain of at
-least 8.8 dB and f0 within 0.24% (``doc/tables/crossings.rst``, ``make
-crossings``, extracted core).
+The six crossings of the corner ranges (``signoff/qlc_crossings.toml``)
+are ss_cold_hv (ss devices at 1.98 V and -40 C), ff_hot_lv (ff devices at
+1.62 V and 85 C), ss_low_cold and ss_low_hot (ss devices with low passives at
+1.62 V) and ff_high_cold and ff_high_hot (ff devices with high passives at
+1.98 V), each pair at -40 C and 85 C. They meet every row at their own
+recorded codes, with Q from 30.0 to 33.9, gain of at least 8.8 dB and f0
+within 0.24% (``doc/tables/crossings.rst``, ``make crossings``, extracted
+core).
 
 5 Trim
 ======
@@ -404,8 +408,9 @@ The radio must mute the LNA for the whole calibration, because the kick and
 the detection need a quiet input, and it must keep the 32 MHz reference
 running. A calibration takes at most 9600 reference cycles (300 us) by
 design. It is run at power-up and again whenever the temperature has moved
-by more than the step given in section 12.5 since the last one. The static
-pin codes stay available as an override with ``code_sel`` low.
+by more than the step given in section 12.5, or the supply has moved, since
+the last one. The static pin codes stay available as an override with
+``code_sel`` low.
 
 12.3 Calibrated figures
 -----------------------
@@ -504,9 +509,12 @@ the 27 C codes from -5 C to 54 C at tt, 3 C to 64 C at ss and -17 C to 43 C
 at ff, where the calibration at 27 C picks tail code 5 with Q_enh 27.88, while
 f0 moves by less than 0.1%. A calibration must therefore be repeated once
 the temperature has moved by 15 C from the last one, which leaves a margin
-of 1 C at ff on the hot side and at least 9 C elsewhere. Calibrated again at
--40 C and 85 C, Q_enh lies between 28.0 and 33.8 and f0 between 2.4322 and
-2.4563 GHz.
+of 1 C at ff on the hot side and at least 9 C elsewhere. These ranges hold at
+the supply of the calibration. At ff, codes calibrated at 27 C and 1.8 V and
+held at 1.62 V fall below a Q_enh of 25 before the temperature has moved by
+15 C, so a calibration must also be repeated whenever the supply has moved
+since the last one. Calibrated again at -40 C and 85 C, Q_enh lies between
+28.0 and 33.8 and f0 between 2.4322 and 2.4563 GHz.
 
 12.6 Controller
 ---------------

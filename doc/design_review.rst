@@ -340,3 +340,10 @@ and the test or run that covers it.
        sized from ``.noise``, which sets no breakpoint (design notes,
        note 38).
      - Row ``cal_record_match`` at every corner and crossing.
+   * - R38
+     - Codes calibrated at 1.8 V and held at 1.62 V fall below Q_enh 25
+       within 15 C at ff.
+     - major
+     - Datasheet sections 12.2 and 12.5: calibrate again after a supply
+       change.
+     - None; the temperature record holds 1.8 V only.

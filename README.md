@@ -119,9 +119,10 @@ At tail code 0, f0 at bank code 0 is 2.538 GHz or more and at code 31
 both ends. The core measures about 59 by 254 um (14977 um2).
 
 The crossings of the corner ranges (ss at 1.98 V and -40 C, ff at 1.62 V and
-85 C, and ss devices with low passives and ff devices with high passives at
--40 C and 85 C) run in `signoff/qlc_crossings.toml` at their own recorded
-codes, with the calibration chain and the calibration blocks' rows at each
+85 C, and ss devices with low passives at 1.62 V and ff devices with high
+passives at 1.98 V, each at -40 C and 85 C) run in
+`signoff/qlc_crossings.toml` at their own recorded codes, with the
+calibration chain and the calibration blocks' rows at each
 (`doc/tables/crossings.rst` holds the trim, ac, ring and power figures of
 `make crossings`).
 
@@ -178,7 +179,7 @@ follows from the detected threshold by a fixed line. A reset, `cal` falling
 or a stopped reference turns every cal-mode enable off at once and returns
 the trim inputs to the pin codes. The radio must mute the LNA and keep the
 reference running during a calibration, and calibrate again after the
-temperature step given in the datasheet.
+temperature step given in the datasheet or a change of the supply.
 
 The calibration blocks sit beside the drawn core as schematics: the tail's
 half unit, 16-unit extension and 32-unit strong group (`qlc_cal_tail`), the
@@ -280,7 +281,8 @@ The records too long for CI were run again on this revision. Calibrated at
 tt, 3 C to 64 C at ss and -17 C to 43 C at ff, and a calibration run again at
 -40 C or 85 C gives Q_enh from 28.0 to 33.8 (`make cal-temperature`,
 `doc/tables/cal_temperature.rst`), so the radio must calibrate again once
-the temperature has moved by 15 C. The temperature lines of
+the temperature has moved by 15 C, or the supply has moved, since the last
+calibration. The temperature lines of
 `trim/calibration.txt` and their corner tables in `tests/cases/cal/` come
 from that record. The controller's RTL was co-simulated with the filter on
 transistors at tt (`make cosim`, `doc/tables/cosim.rst`, noise-free): its
